@@ -1,0 +1,51 @@
+Guard driver loop gain with the shield load
+* ---------------------------------------------------------------------------------------------
+* guard_ac.spice   Guard driver loop gain, Tian probe
+* ---------------------------------------------------------------------------------------------
+
+* supplies and reference
+Vdda   vdda  0     {vdd}
+Vddd       vddd        0  {vddd}
+Vrange_hi  range_high  0  {vddd}
+Vrange_lo  range_low   0  0
+Vssa   vssa  0     0
+Vddb   vddb  0     {vdd}
+Vref   vref  0     {vdd/2}
+
+* electrode series resistance and bias
+Rs     vref  elec  1k
+Ichip_dut  vddb  ibias_dut  5u
+Rchip_dut  vddb  ibias_dut  100meg
+Cchip_dut  vddb  ibias_dut  1p
+Xbias_dut  ibias_dut  range_high  nc_inbuf_dut  nc_hamp_dut  ib  nc_rbk_dut  vddb  vddd  0  gs_bias
+
+* driver, probe at its output pin
+Xdut   elec  guard out ib vdda vssa gs_guard
+Vtian_mid  guard out   dc 0 ac 0
+Itian_mid  0     guard dc 0 ac 0
+
+* shield
+Cshield  guard elec  5p
+Cguard   guard vssa  20p
+
+.control
+op
+let idd_ua = -i(vdda)*1e6
+let offset_mv = (v(guard) - v(elec))*1e3
+echo guard_idd_ua = $&idd_ua
+echo guard_offset_mv = $&offset_mv
+
+* loop gain, two runs
+alter @vtian_mid[acmag]=1
+ac dec 20 1 10g
+let v1_mid = v(guard)
+let i1_mid = i(vtian_mid)
+alter @vtian_mid[acmag]=0
+alter @itian_mid[acmag]=1
+ac dec 20 1 10g
+let v2_mid = v(guard)
+let i2_mid = i(vtian_mid)
+wrdata tian_mid.txt ac1.v1_mid ac1.i1_mid v2_mid i2_mid
+.endc
+
+.end

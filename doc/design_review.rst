@@ -1,0 +1,142 @@
+.. ---------------------------------------------------------------------------------------------------
+.. design_review.rst   Review findings and their coverage
+.. ---------------------------------------------------------------------------------------------------
+
+Design review of the channel plan
+=================================
+
+1. Findings of the plan review
+------------------------------
+
+The plan was reviewed against the specification and the locked limits before design work started. The
+table lists each finding, the fix taken into the plan, and the run or test of this project that covers it.
+A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pytest file in ``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The loop map loaded ELEC with the compliance resistor. The quad shows Cp(ELEC) - Cp(N) as load
+       capacitance, so 100 fF with 30 GOhm at 500 Hz gives a pole of 0.51, and a negative difference is
+       unstable.
+     - Serious
+     - Poles and settling are taken with ELEC held at VREF. The resistor cases and the net ELEC
+       capacitance are printed under their own names.
+     - Bench ``loop_dt`` (``pole_hi_300k``, ``pole_lo_30g``, ``elec_net_load_ff``), tests
+       ``test_loop_dt.py`` (deadbeat map, unstable map, the 0.51 pole)
+   * - S2
+     - A Tian probe in the feedback wire leaves the shield loop closed, so its margin is no stability
+       test.
+     - Serious
+     - Probes sit at the amplifier output pin before the net fans out. The guard drives 20 pF to VSSA and
+       5 pF to an ELEC that sits behind the electrode.
+     - Benches ``hamp_ac`` and ``guard_ac``. The transient step whose overshoot confirms each margin is not
+       built yet and is listed in ``signoff/pending``.
+   * - S3
+     - Rout printed with its sign fails a well-matched sample, and a zero current step divides by zero.
+     - Serious
+     - ``rout_mohm`` is abs(delta V(ELEC)) / abs(delta I) over the same periods, capped at 1e6 MOhm, with
+       ``rout_sign`` printed apart.
+     - Tests ``test_trim.py`` (+25 and -25 MOhm in both orders, delta I = 0, ELEC that does not move)
+   * - S4
+     - The Rout budget left out the outer and inner position classes of the capacitor row and the
+       amplifier's unsettled residue.
+     - Serious
+     - Epsilon is budgeted at 1.25 %, with two 100 fF units an arm in a common-centroid array, and the
+       amplifier crosses over at 30 MHz at feedback 0.3.
+     - Bench ``hr_rout`` with 20 mismatch samples. Bench ``loop_dt`` prints each arm's switched capacitance
+       with its parasitics (``cap_a_ff`` to ``cap_d_ff``) and ``epsilon_pct``. The extracted arms of a
+       drawn quad wait for its layout.
+   * - S5
+     - HOLD sits near 0 V after the supply ramp, so a running clock drives -3 uA and pulls ELEC out of
+       compliance.
+     - Serious
+     - Pin EN holds both phases off until the first SAMPLE strobe.
+     - Bench ``channel`` prints ``ramp_current_ua`` and ``ramp_elec_mv`` from the ramp to the first strobe.
+       The controller's assertion waits for the controller.
+   * - S6
+     - Signed figures passed one-sided rows, and a failed trim deck had no defined output.
+     - Serious
+     - Every figure of a one-sided row is a magnitude, and a trim or loop command prints nothing and exits
+       1 when any deck fails.
+     - Tests ``test_trim.py``, ``test_channel_sim.py``, ``test_tian_pm.py`` (both signs, missing and garbled
+       input, a failed deck)
+   * - M1
+     - Frozen switches leave N with no DC path in the AC bench.
+     - Minor
+     - ``hamp_ac`` alone adds 100 GOhm from N to VREF and from N to VO.
+     - Bench ``hamp_ac``
+   * - M2
+     - A minimum transmission gate reaches 17 kOhm at ss, 0 C and 3.0 V.
+     - Minor
+     - Single gates of twice minimum width (NMOS 0.6 um, PMOS 1.2 um).
+     - Bench ``hr_trim`` at ``ss_cold``
+   * - M3
+     - The model's Rout term had the wrong sign.
+     - Minor
+     - I = G * dV + I0 - (V(ELEC) - VREF) / Rout.
+     - The model is not built yet and is listed in ``signoff/pending``.
+   * - M4
+     - The droop could count the pedestal, and default reltol on a floating node is 2 mV.
+     - Minor
+     - Droop is taken from 100 ns after SAMPLE falls with reltol 1e-5, the pedestal printed apart.
+     - Bench ``hold``
+   * - M5
+     - ``hamp_ac`` left out the low-range bias.
+     - Minor
+     - ``hamp_ac`` takes the worst of both bias levels.
+     - Bench ``hamp_ac``
+   * - M6
+     - The Rout point draws 160 fC from VIN against a 100 fC budget.
+     - Minor
+     - gs_inbuf settles 160 fC to 0.1 % in 40 ns.
+     - Bench ``hr_rout``
+   * - M7
+     - At ss and 3.0 V the +0.5 V input turns off one input pair of gs_inbuf, so the offset step is not
+       trimmed.
+     - Minor
+     - Pair changeover outside 1.0 to 2.0 V at 3.0 V, and both amplifier offsets in the 2 % budget.
+     - Bench ``hr_trim`` at ``ss_cold``
+   * - M8
+     - The NMOS pair of gs_hamp keeps 50 to 100 mV above its input floor at ELEC = 1.2 V, ss, 0 C.
+     - Minor
+     - Risk kept, with a single-device tail.
+     - The crossing runs are not made yet and are listed in ``signoff/pending``.
+
+2. Findings of the second review
+--------------------------------
+
+A second reading of the plan and the specification found two more cases. Neither was simulated by the
+review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A change from the low to the high range keeps the old low-range HOLD with EN high, so the pump
+       drives +200 nA of the wrong sign for up to 255 us (51 pC into the electrode).
+     - Serious
+     - The controller lowers EN before every range change and raises it only after a SAMPLE strobe has
+       loaded the new range's DAC value.
+     - The controller and its bench ``ctrl_tb`` are not built yet. The rule stands in the controller's
+       entry of ``signoff/pending``.
+   * - R2
+     - A current bench that keeps SAMPLE high hides the pedestal, which bends HOLD by up to 5 mV (1 % of
+       full scale).
+     - Serious
+     - Every current bench applies its input at DAC, strobes SAMPLE for 1 us every 256 us and measures the
+       current in hold. Pedestal drift joins the 2 % error budget.
+     - ``scripts/channel_sim.py`` (benches ``hr_trim``, ``hr_linearity``, ``hr_rout``, ``lr_trim``,
+       ``lr100_trim``) and test ``test_channel_sim.py`` (strobes every 256 us, windows in hold)

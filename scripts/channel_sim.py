@@ -1,0 +1,185 @@
+# -----------------------------------------------------------------------------------------------------
+# channel_sim.py   Channel decks for the trim and current benches
+# -----------------------------------------------------------------------------------------------------
+"""Builds and runs ngspice decks of the whole channel through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+Every current is applied at DAC, strobed into the hold capacitor by SAMPLE for 1 us every 256 us as the
+controller does, and measured in hold, integrated over whole clock periods.
+"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from spicedata import MeasurementError, read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+RAMP = 2e-6
+STRIDE = 256e-6
+STROBE = 1e-6
+STROBE_DELAY = 0.1e-6
+EN_DELAY = STROBE_DELAY + STROBE + 0.1e-6
+CUNIT = 200e-15
+DOUBLE_LAYER_TAU = 200e3 * 100e-12
+TRIM_VDD = 3.3
+TRIM_TEMP = 27.0
+TRIM_VDDD = 1.2
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|failed!", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Range:
+    name: str
+    clock_hz: float
+    range_high: bool
+    settle_periods: int
+    measure_periods: int
+    options: str
+
+
+# A picoampere range needs femtoampere tolerances; at 1 uA they only slow the run.
+HIGH = Range("high", 10e6, True, 10, 5, "method=gear reltol=1e-4")
+LOW = Range("low", 500.0, False, 1, 2, "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18")
+LOW100 = Range("low100", 100.0, False, 1, 2, "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18")
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def header_at(text, vdd=None, temp=None, vddd=None):
+    """The corner's header with its supply, temperature or logic supply replaced."""
+    replacements = [(r"^\.temp\s+\S+", temp, ".temp {}"), (r"^\.param\s+vdd\s*=\s*\S+", vdd, ".param vdd={}"),
+                    (r"^\.param\s+vddd\s*=\s*\S+", vddd, ".param vddd={}")]
+    for pattern, value, card in replacements:
+        if value is None:
+            continue
+        text, count = re.subn(pattern, card.format(value), text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"header has {count} lines for {card.split()[0]} {card.split()[1][:4]}")
+    return text
+
+
+def corner_vddd(text):
+    match = re.search(r"^\.param\s+vddd\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise SimulationError("header sets no vddd")
+    return float(match[1])
+
+
+def _pwl(points):
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
+def schedule(inputs, band):
+    """Times of every point. A new input steps DAC at the point's start and is strobed in 0.1 us later,
+    and SAMPLE repeats every 256 us; a repeated input keeps the running strobes. The window measures
+    whole clock periods after the settling periods, counted from the end of the strobe (for the first
+    point, from EN) or from the start of a point that keeps its input."""
+    period = 1.0 / band.clock_hz
+    points = []
+    start = RAMP
+    for index, volts in enumerate(inputs):
+        strobed = index == 0 or volts != inputs[index - 1]
+        ready = start + (EN_DELAY if strobed else 0.0)
+        begin = ready + band.settle_periods * period
+        stop = begin + band.measure_periods * period
+        points.append({"input": volts, "start": start, "stop": stop, "window": (begin, stop), "strobed": strobed})
+        start = stop
+    return points, period
+
+
+def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0, title="channel point run"):
+    """A transient deck of the channel that prints current_K and elec_K for each input K.
+
+    The run starts from a supply ramp, because with EN low every top plate of the quad floats and a
+    static operating point does not exist. DAC and the electrode's far end follow VDDA/2 plus an offset.
+    """
+    points, period = schedule(inputs, band)
+    stop = points[-1]["stop"]
+    edge = 1e-9
+    offsets = ce_offsets or [0.0] * len(inputs)
+
+    dac, far_end, sample = [(0.0, inputs[0])], [(0.0, offsets[0])], [(0.0, 0.0)]
+    strobe = RAMP + STROBE_DELAY
+    for index, point in enumerate(points):
+        if index > 0:
+            dac += [(point["start"], dac[-1][1]), (point["start"] + edge, point["input"])]
+            far_end += [(point["start"], far_end[-1][1]), (point["start"] + edge, offsets[index])]
+        if point["strobed"]:
+            strobe = point["start"] + STROBE_DELAY
+        while strobe + STROBE + edge < point["stop"]:
+            sample += [(strobe, 0.0), (strobe + edge, vddd), (strobe + STROBE, vddd), (strobe + STROBE + edge, 0.0)]
+            strobe += STRIDE
+    enable = RAMP + EN_DELAY
+
+    lines = [f"* {title}", header, f'.include "{netlist}"',
+             f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+             f'.include "{ROOT}/benches/electrode.spice"', f'.include "{ROOT}/cells/gs_channel.spice"',
+             f'.include "{ROOT}/benches/channel_env.spice"', "",
+             f"Vdda     vdda     0 pwl(0 0 {RAMP:.9g} {vdd})",
+             f"Vddd     vddd     0 pwl(0 0 {RAMP:.9g} {vddd})",
+             f"Vddd_ctl vddd_ctl 0 pwl(0 0 {RAMP:.9g} {vddd})",
+             "Ece      ce_ref   ce_offset vdda 0 0.5", f"Vce      ce_offset 0 pwl({_pwl(far_end)})",
+             "Vam      elec_dut elec 0",
+             "Edac     dac_src  dac_offset vdda 0 0.5", f"Vdac     dac_offset 0 pwl({_pwl(dac)})",
+             f"Vsample  sample_cmd 0 pwl({_pwl(sample)})",
+             f"Ven      en_cmd     0 pwl(0 0 {enable:.9g} 0 {enable + edge:.9g} {vddd})",
+             f"Vclk     clk_cmd    0 pulse(0 {vddd} 0 {edge} {edge} {period / 2 - edge:.9g} {period:.9g})",
+             f"Vrange   range_cmd  0 pwl(0 0 {RAMP:.9g} {vddd if band.range_high else 0})", "",
+             # The double layer keeps its charge through the ramp, so .ic is its own voltage. It starts
+             # high by exp(t/(Rct*Cdl)) because it discharges through Rct until EN rises.
+             f".ic v(xel.dl)={offsets[0] + elec_ic * math.exp((RAMP + EN_DELAY) / DOUBLE_LAYER_TAU):.9g}",
+             f".options {band.options}",
+             ".save v(elec) i(vam)",
+             # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz
+             f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 1e-9):.9g}" if band.range_high
+             else f".tran {period / 1000:.9g} {stop:.9g} 0 {period / 50:.9g}", "", ".control", "run"]
+    for index, point in enumerate(points):
+        begin, end = point["window"]
+        lines += [f"meas tran q_{index} integ i(vam) from={begin:.9g} to={end:.9g}",
+                  f"meas tran e_{index} avg v(elec) from={begin:.9g} to={end:.9g}",
+                  f"let current_{index} = q_{index} / {end - begin:.9g}",
+                  f'echo "current_{index} = $&current_{index}"',
+                  f'echo "elec_{index} = $&e_{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(name, text, folder):
+    """Runs one deck in folder; returns its log, or raises SimulationError on any ngspice error."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    found = _ERROR.findall(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}); see {log}")
+    return done.stdout
+
+
+def measure(name, inputs, band, header, netlist, folder, vdd, vddd, **options):
+    """Runs the deck and returns (currents, elec voltages), one of each per input."""
+    text = run(name, deck(header, netlist, inputs, band, vdd, vddd, **options), folder)
+    names = [f"current_{index}" for index in range(len(inputs))] + [f"elec_{index}" for index in range(len(inputs))]
+    try:
+        values = read_values(text, names)
+    except MeasurementError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return values[:len(inputs)], values[len(inputs):]

@@ -1,0 +1,8 @@
+# -----------------------------------------------------------------------------------------------------
+# conftest.py   Import paths of the measurement scripts
+# -----------------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "scripts"), str(ROOT / "model")]

@@ -1,0 +1,104 @@
+# -----------------------------------------------------------------------------------------------------
+# test_channel_sim.py   Deck schedule, header edits and value reading
+# -----------------------------------------------------------------------------------------------------
+import pytest
+
+import channel_sim as sim
+import trim_bench
+from spicedata import MeasurementError, read_values
+
+HEADER = "* tt\n.lib models mos_tt\n.option seed=1\n.temp 70\n.param vdd=3.6\n.param vddd=1.32\n"
+
+
+def test_header_at_replaces_supply_and_temperature():
+    text = sim.header_at(HEADER, vdd=3.3, temp=27, vddd=1.2)
+    assert ".temp 27" in text and ".param vdd=3.3" in text and ".param vddd=1.2" in text
+    assert ".temp 70" not in text and "vdd=3.6" not in text
+    assert sim.corner_vddd(HEADER) == 1.32
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(sim.SimulationError):
+        sim.header_at("* tt\n.param vdd=3.3\n", temp=27)
+    with pytest.raises(sim.SimulationError):
+        sim.corner_vddd("* tt\n.param vdd=3.3\n")
+
+
+def test_windows_are_whole_periods_after_settling():
+    points, period = sim.schedule([0.5, -0.5], sim.HIGH)
+    assert period == pytest.approx(100e-9)
+    for point in points:
+        begin, end = point["window"]
+        assert (end - begin) / period == pytest.approx(sim.HIGH.measure_periods)
+        # a new input first waits for its strobe, and the first strobe ends before EN
+        assert point["strobed"]
+        extra = sim.EN_DELAY / period
+        assert (begin - point["start"]) / period == pytest.approx(sim.HIGH.settle_periods + extra)
+        assert (point["start"] / period) == pytest.approx(round(point["start"] / period))
+    assert points[0]["window"][0] > sim.RAMP + sim.STROBE_DELAY + sim.STROBE
+    assert points[1]["start"] == pytest.approx(points[0]["stop"])
+
+
+def test_low_range_strobes_every_256_us():
+    text = sim.deck("* header", "cells.spice", [0.1, -0.1], sim.LOW, 3.3, 1.2)
+    sample = next(line for line in text.splitlines() if line.startswith("Vsample"))
+    times = [float(word) for word in sample.split("(")[1].rstrip(")").split()[0::2]]
+    rises = times[1::4]
+    # each point settles one 2 ms period after its strobe and measures two
+    assert len(rises) == 24 + 24
+    assert rises[1] - rises[0] == pytest.approx(256e-6)
+    assert rises[0] == pytest.approx(sim.RAMP + sim.STROBE_DELAY)
+    assert rises[24] == pytest.approx(sim.RAMP + 6e-3 + sim.EN_DELAY + sim.STROBE_DELAY)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_repeated_input_keeps_the_strobe_grid():
+    points, period = sim.schedule([0.5, 0.5], sim.HIGH)
+    assert points[0]["strobed"] and not points[1]["strobed"]
+    assert points[1]["window"][0] - points[1]["start"] == pytest.approx(sim.HIGH.settle_periods * period)
+    text = sim.deck("* header", "cells.spice", [0.5, 0.5], sim.HIGH, 3.3, 1.2, ce_offsets=[-0.5, 0.1])
+    sample = next(line for line in text.splitlines() if line.startswith("Vsample"))
+    assert len(sample.split("(")[1].rstrip(")").split()) == 2 + 8
+    far_end = next(line for line in text.splitlines() if line.startswith("Vce"))
+    assert far_end.split()[-1].rstrip(")") == "0.1"
+
+
+def test_dac_steps_to_each_input_about_half_the_supply():
+    text = sim.deck("* header", "cells.spice", [0.5, -0.25], sim.HIGH, 3.0, 1.08)
+    lines = text.splitlines()
+    assert "Edac     dac_src  dac_offset vdda 0 0.5" in lines
+    dac = next(line for line in lines if line.startswith("Vdac"))
+    values = [float(word) for word in dac.split("(")[1].rstrip(")").split()[1::2]]
+    assert values[0] == pytest.approx(0.5) and values[-1] == pytest.approx(-0.25)
+
+
+def test_read_values_missing_and_garbled():
+    assert read_values("current_0 = 1e-6\nelec_0 = 1.65\n", ["current_0", "elec_0"]) == [1e-6, 1.65]
+    with pytest.raises(MeasurementError):
+        read_values("current_0 = 1e-6\n", ["current_0", "elec_0"])
+    with pytest.raises(MeasurementError):
+        read_values("current_0 = 1e-6x\nelec_0 = 1\n", ["current_0", "elec_0"])
+    with pytest.raises(MeasurementError):
+        read_values("current_0 = nan\nelec_0 = 1\n", ["current_0", "elec_0"])
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_bench.main(["trim_bench.py", "hr_trim"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_failed_simulation_prints_nothing(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", tmp_path / "none.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+
+    def broken(name, text, folder):
+        raise sim.SimulationError("deck failed")
+
+    monkeypatch.setattr(sim, "run", broken)
+    assert trim_bench.main(["trim_bench.py", "lr_trim"]) == 1
+    assert capsys.readouterr().out == ""
