@@ -25,7 +25,7 @@ Vrange   range_cmd  0 pwl(0 0 2u {vddd})
 
 .options method=gear reltol=1e-4
 .save v(elec) v(vref) i(vam)
-.tran 1n 10u
+.tran 1n 10u uic
 
 .control
 run

@@ -6,7 +6,7 @@
 .include cells/gs_channel.spice
 .include benches/channel_env.spice
 
-* supplies ramp, because with EN low the quad's top plates have no DC path
+* supplies ramp from zero (uic), because with EN low the quad's top plates have no DC path
 Vdda     vdda     0 pwl(0 0 2u {vdd})
 Vddd     vddd     0 pwl(0 0 2u {vddd})
 Vddd_ctl vddd_ctl 0 pwl(0 0 2u {vddd})
@@ -24,7 +24,7 @@ Vrange   range_cmd  0 pwl(0 0 2u {vddd})
 .ic v(xel.dl)=0.2
 .options method=gear reltol=1e-4
 .save v(vdda) v(vddd) i(vdda) i(vddd) i(vam)
-.tran 1n 6u
+.tran 1n 6u uic
 
 .control
 run

@@ -14,3 +14,54 @@ The capacitance run of ``loop_dt`` in the gap state stopped with NaN node voltag
 the four top plates of the quad connect only to capacitors and off switches, so the operating point is
 singular. The capacitance decks now set ``rshunt=1e13``. At the 100 kHz probe frequency 10 TOhm is
 eight decades below the admittance of the nodes, so the measured capacitances do not move.
+
+2. Channel decks: no operating point with EN low
+------------------------------------------------
+
+The first trim decks started from a static operating point with the supplies on and EN low. Newton failed
+because the quad's top plates and the held HOLD node have no DC path, and the transient fallback stopped
+with "timestep too small". Every channel deck now starts from a 2 us supply ramp, from which the
+operating point at zero volts is trivial. DAC and the electrode's far end follow VDDA/2 through
+controlled sources, so neither forward-biases a junction of an unpowered block. The double layer is given
+its charge by ``.ic``, raised by exp(t/(Rct Cdl)) for the time it discharges before EN rises.
+
+3. Hold bench: false droop after a failed operating point
+---------------------------------------------------------
+
+With SAMPLE low at the start, HOLD floated and the operating point failed. The transient fallback left a
+false conductance of about 2 pS on HOLD, which read as a droop of 1.76 mV (about 8 pA). The hold bench
+now starts with SAMPLE high, so HOLD is driven at the operating point, and the measured droop at 70 C is
+0.005 mV at tt.
+
+4. Non-overlap generator: NaN operating point at ff and 0 C
+-----------------------------------------------------------
+
+The first gs_nol used NOR gates. Their series PMOS have an inner source node that starts at 0 V against a
+well at VDDA, and at ff and 0 C the operating point went to NaN. The logic was rebuilt from NAND gates,
+whose series devices are NMOS in the substrate.
+
+5. Howland amplifier AC bench: operating point of the frozen quad
+-----------------------------------------------------------------
+
+With the switches frozen, N is held only by the 100 GOhm resistors of the bench, and in the gap state the
+top plates float. Newton did not converge, and the transient fallback left N with a charge that railed VO.
+``hamp_ac`` adds, for each case, 1 MOhm behind 1e15 H from N to VREF and to VO, and ``rshunt=1e12``. Both
+fix only the DC point, since the inductors are open and 1 TOhm is ten times the bench resistors from 1 Hz
+up.
+
+6. Readback buffer: offset step at the pair changeover
+------------------------------------------------------
+
+The first gs_rbk showed a step of about 430 uV in its input offset where the PMOS pair hands over to the
+NMOS pair, which is close to the 0.5 mV budget of the trimmed readback error. The summing stage's
+devices were near the edge of saturation as the pair currents traded places. Biasing the summing
+stage's sources at 0.5 V and its sinks at 0.37 V, with a replica floating source in the mirror branch,
+cut the step to about 50 uV with nominal devices.
+
+7. Low-range decks: a million time steps
+----------------------------------------
+
+The first low-range trim deck ran for more than 15 minutes without finishing. ngspice caps its step at the
+print step when no maximum step is given, and the deck asked for a 10 ns print step over 14 ms. The
+low-range decks now give a print step of a thousandth of a period and a maximum step of a fiftieth, with
+breakpoints at every clock and SAMPLE edge.

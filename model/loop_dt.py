@@ -17,6 +17,7 @@ from scipy.linalg import expm
 # state vector
 X1, VO, QN, QE, TA, TB, TC, TD, U, EH = range(10)
 SIZE = 10
+POLE_CAP = 1e6
 TOPS = {"a": TA, "b": TB, "c": TC, "d": TD}
 
 # where each arm's top plate sits in P1 and in P2
@@ -132,9 +133,14 @@ def _active(loop):
 
 
 def poles(loop):
-    """Eigenvalues of the map over the states that move, largest magnitude first."""
+    """Eigenvalues of the map over the states that move, largest magnitude first. A loop that grows
+    past floating point within one period reads POLE_CAP."""
     active = _active(loop)
-    values = np.linalg.eigvals(period_map(loop)[np.ix_(active, active)])
+    with np.errstate(over="ignore", invalid="ignore"):
+        full = period_map(loop)
+    if not np.all(np.isfinite(full)):
+        return np.array([POLE_CAP])
+    values = np.linalg.eigvals(full[np.ix_(active, active)])
     return values[np.argsort(-np.abs(values))]
 
 
@@ -155,7 +161,10 @@ def settle_periods(loop, vin=0.5, elec_before=0.3, limit=1000, tolerance=1e-3):
     """
     if loop.load is not None:
         raise ValueError("settling is taken with ELEC held")
-    full = period_map(loop)
+    with np.errstate(over="ignore", invalid="ignore"):
+        full = period_map(loop)
+    if not np.all(np.isfinite(full)):
+        return limit
     state = steady_state(loop, vin, elec_before)
     final = steady_state(loop, vin, 0.0)[VO]
     state[EH] = 0.0

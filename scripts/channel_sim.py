@@ -47,10 +47,11 @@ class Range:
     options: str
 
 
-# A picoampere range needs femtoampere tolerances; at 1 uA they only slow the run.
+# A picoampere range needs tighter current and charge tolerances; at 1 uA they only slow the run. The
+# loop leaves one disturbed period after a new input, so the low range settles for two.
 HIGH = Range("high", 10e6, True, 10, 5, "method=gear reltol=1e-4")
-LOW = Range("low", 500.0, False, 1, 2, "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18")
-LOW100 = Range("low100", 100.0, False, 1, 2, "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18")
+LOW = Range("low", 500.0, False, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+LOW100 = Range("low100", 100.0, False, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
 
 
 def environment():
@@ -106,8 +107,10 @@ def schedule(inputs, band):
 def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0, title="channel point run"):
     """A transient deck of the channel that prints current_K and elec_K for each input K.
 
-    The run starts from a supply ramp, because with EN low every top plate of the quad floats and a
-    static operating point does not exist. DAC and the electrode's far end follow VDDA/2 plus an offset.
+    With EN low every top plate of the quad floats, so no static operating point exists, and the
+    transient fallback of a failed one leaves false conductances and drops .ic. The run therefore starts
+    with every node at zero (uic) and ramps the supplies. DAC and the electrode's far end follow VDDA/2
+    plus an offset.
     """
     points, period = schedule(inputs, band)
     stop = points[-1]["stop"]
@@ -141,14 +144,15 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              f"Ven      en_cmd     0 pwl(0 0 {enable:.9g} 0 {enable + edge:.9g} {vddd})",
              f"Vclk     clk_cmd    0 pulse(0 {vddd} 0 {edge} {edge} {period / 2 - edge:.9g} {period:.9g})",
              f"Vrange   range_cmd  0 pwl(0 0 {RAMP:.9g} {vddd if band.range_high else 0})", "",
-             # The double layer keeps its charge through the ramp, so .ic is its own voltage. It starts
-             # high by exp(t/(Rct*Cdl)) because it discharges through Rct until EN rises.
-             f".ic v(xel.dl)={offsets[0] + elec_ic * math.exp((RAMP + EN_DELAY) / DOUBLE_LAYER_TAU):.9g}",
+             # The double layer keeps its charge through the ramp, so both of its nodes get an .ic. It
+             # starts high by exp(t/(Rct*Cdl)) because it discharges through Rct until EN rises.
+             f".ic v(xel.ce)={offsets[0]:.9g} "
+             f"v(xel.dl)={offsets[0] + elec_ic * math.exp((RAMP + EN_DELAY) / DOUBLE_LAYER_TAU):.9g}",
              f".options {band.options}",
              ".save v(elec) i(vam)",
              # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz
-             f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 1e-9):.9g}" if band.range_high
-             else f".tran {period / 1000:.9g} {stop:.9g} 0 {period / 50:.9g}", "", ".control", "run"]
+             f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 1e-9):.9g} uic" if band.range_high
+             else f".tran {period / 1000:.9g} {stop:.9g} 0 {period / 50:.9g} uic", "", ".control", "run"]
     for index, point in enumerate(points):
         begin, end = point["window"]
         lines += [f"meas tran q_{index} integ i(vam) from={begin:.9g} to={end:.9g}",

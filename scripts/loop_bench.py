@@ -119,24 +119,29 @@ def capacitance_deck(header, netlist, vdd, vddd, state, island):
     return "\n".join(lines)
 
 
-def measure(setting):
+def quad_capacitances(setting):
+    """Bridges, switched capacitors and island parasitics of the quad from the capacitance decks."""
     folder, netlist, header = setting["folder"], setting["netlist"], setting["header"]
-    vdd, vddd = setting["vdd"], setting["vddd"]
-    amplifier = {}
-    for label, range_high in (("full", True), ("quarter", False)):
-        sim.run(f"amp_{label}", amplifier_deck(header, netlist, vdd, vddd, range_high), folder)
-        frequency, (gain,) = read_wrdata(Path(folder) / "amp.txt", 1, complex_values=True)
-        amplifier[label] = fit_two_pole(frequency, gain)
     rows = {}
     for state in STATES:
         rows[state] = {}
         for island in ("n", "elec"):
-            text = sim.run(f"cap_{state}_{island}", capacitance_deck(header, netlist, vdd, vddd, state, island), folder)
+            deck = capacitance_deck(header, netlist, setting["vdd"], setting["vddd"], state, island)
+            text = sim.run(f"cap_{state}_{island}", deck, folder)
             values = read_values(text, [f"c_{node}" for node in NODES])
-            row = dict(zip(NODES, values))
             # the excited node's own current is its total; the others see the coupling with opposite sign
-            rows[state][island] = {node: (value if node == island else -value) for node, value in row.items()}
-    return amplifier, capacitances(rows)
+            rows[state][island] = {node: (value if node == island else -value) for node, value in zip(NODES, values)}
+    return capacitances(rows)
+
+
+def measure(setting):
+    amplifier = {}
+    for label, range_high in (("full", True), ("quarter", False)):
+        deck = amplifier_deck(setting["header"], setting["netlist"], setting["vdd"], setting["vddd"], range_high)
+        sim.run(f"amp_{label}", deck, setting["folder"])
+        frequency, (gain,) = read_wrdata(Path(setting["folder"]) / "amp.txt", 1, complex_values=True)
+        amplifier[label] = fit_two_pole(frequency, gain)
+    return amplifier, quad_capacitances(setting)
 
 
 def figures(amplifier, caps):

@@ -25,7 +25,7 @@ def _setting():
     env = sim.environment()
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     return {"header": header, "netlist": env["SIGNOFF_NETLIST"], "folder": env["SIGNOFF_DIR"],
-            "vdd": float(env["SIGNOFF_VDD"]), "vddd": sim.corner_vddd(header),
+            "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"]), "vddd": sim.corner_vddd(header),
             "trim_header": sim.header_at(header, vdd=sim.TRIM_VDD, temp=sim.TRIM_TEMP, vddd=sim.TRIM_VDDD)}
 
 
@@ -34,9 +34,24 @@ def _trim_run(setting, inputs, band, **options):
                        sim.TRIM_VDD, sim.TRIM_VDDD, **options)
 
 
+def _at_trim(setting):
+    """The corner's supply, temperature and logic supply are those of the trim, the only lines that
+    the trim header changes."""
+    return (setting["vdd"], setting["temp"], setting["vddd"]) == (sim.TRIM_VDD, sim.TRIM_TEMP, sim.TRIM_VDDD)
+
+
 def _corner_run(setting, inputs, band, **options):
     return sim.measure("corner", inputs, band, setting["header"], setting["netlist"], setting["folder"],
                        setting["vdd"], setting["vddd"], **options)
+
+
+def _trim_and_corner(setting, inputs, band, **options):
+    """Trim run and corner run of the same inputs. At the trim conditions the two decks are the same,
+    so the trim run serves for both."""
+    trim_values = _trim_run(setting, inputs, band, **options)
+    if _at_trim(setting):
+        return trim_values, trim_values
+    return trim_values, _corner_run(setting, inputs, band, **options)
 
 
 # -----------------------------------------------------------------------------------------------------
@@ -73,10 +88,10 @@ def hr_rout(setting):
 # -----------------------------------------------------------------------------------------------------
 
 def _low(setting, band, volts, target):
-    (trim_plus, trim_minus), _ = _trim_run(setting, [volts, -volts], band)
-    (plus, minus), _ = _corner_run(setting, [volts, -volts], band)
+    ((trim_plus, trim_minus), _), ((plus, minus), _) = _trim_and_corner(setting, [volts, -volts], band)
     return {"error_pct": trim.difference_error_pct(plus, minus, trim_plus, trim_minus, target),
-            "half_difference_pa": (plus - minus) / 2 * 1e12, "common_pa": (plus + minus) / 2 * 1e12}
+            "half_difference_pa": (plus - minus) / 2 * 1e12, "common_pa": (plus + minus) / 2 * 1e12,
+            "at_trim_conditions": int(_at_trim(setting))}
 
 
 def lr_trim(setting):

@@ -102,3 +102,10 @@ def test_failed_simulation_prints_nothing(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(sim, "run", broken)
     assert trim_bench.main(["trim_bench.py", "lr_trim"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_trim_run_serves_only_at_trim_conditions():
+    assert trim_bench._at_trim({"vdd": 3.3, "temp": 27.0, "vddd": 1.2})
+    assert not trim_bench._at_trim({"vdd": 3.3, "temp": 70.0, "vddd": 1.2})
+    assert not trim_bench._at_trim({"vdd": 3.0, "temp": 27.0, "vddd": 1.2})
+    assert not trim_bench._at_trim({"vdd": 3.3, "temp": 27.0, "vddd": 1.08})

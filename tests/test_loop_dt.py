@@ -93,3 +93,10 @@ def test_capacitances_reject_negative_arm():
     broken["p1"]["n"]["n"] = broken["gap"]["n"]["n"] - 1e-15
     with pytest.raises(MeasurementError):
         loop_bench.capacitances(broken)
+
+
+def test_runaway_loop_reads_the_cap():
+    # a bridge B of half its arm gives more positive than negative feedback with a resistive load
+    runaway = loop(clock=500, load=300e3)
+    runaway.bridge["b"] = UNIT / 2
+    assert loop_dt.poles(runaway)[0] == loop_dt.POLE_CAP
