@@ -24,7 +24,45 @@ capacitor, so the loop settles in one clock period. The high range clocks the qu
 
 ## Results
 
-RESULTS_TABLE
+The table lists every locked row of `signoff/gs_channel.limits.toml` with the figure measured at each
+corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C). Where a row runs at 0 and
+70 C, or over mismatch samples, the worst value at that corner is given. Every figure comes from the
+schematic netlists, and all of them come from one run: `.ci/run` on a clean clone of commit 8cf7e41
+(`signoff run signoff/gs_channel.toml`, verdict SIGNOFF OPEN, spec check 1542 s on 8 cores). A dash marks
+a corner at which the row does not run. The rows marked "not built" stand in `signoff/pending`.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| hr_error | `hr_trim.error_pct` | <= 2 % | 0.050 | 0.081 | 0.085 | schematic |
+| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.177 | 0.192 | 0.117 | schematic |
+| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.078 | 0.110 | schematic |
+| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 126 (worst of 20 mismatch samples) | - | - | schematic |
+| hold_droop | `hold.droop_mv` | <= 1 mV | 0.005 | 0.0027 | 0.074 | schematic |
+| readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.042 | 0.030 | 0.108 | schematic |
+| power | `power.power_mw` | <= 3.3 mW | 2.52 | - | - | schematic |
+| fa500 (stretch) | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | schematic |
+| loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.036 | 0.032 | 0.041 | schematic |
+| loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.036 | 0.032 | 0.041 | schematic |
+| loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 4 | 4 | 4 | schematic |
+| loop_settle_lo | `loop_dt.settle_lo` | <= 10 periods | 4 | 4 | 4 | schematic |
+| function_tt | `channel.gain_err_pct` | >= -5 and <= 5 % | 2.03 | - | - | schematic |
+| function | `channel.gain_err_pct` | >= -15 and <= 15 % | 2.03 | 11.5 | -7.63 | schematic |
+| pm_inbuf | `inbuf_ac.pm_deg` | >= 60 deg | 72.3 | 71.3 | 69.6 | schematic |
+| pm_hamp | `hamp_ac.pm_deg` | >= 60 deg | 73.4 | 73.5 | 73.2 | schematic |
+| pm_guard | `guard_ac.pm_deg` | >= 60 deg | 86.7 | 86.8 | 86.5 | schematic |
+| pm_rbk | `rbk_ac.pm_deg` | >= 60 deg | 65.6 | 66.8 | 63.7 | schematic |
+| model_agreement | `model.gain_err_pct` | <= 3 % | not built | not built | not built | - |
+| ctrl_bench | `ctrl_tb.failures` | <= 0 | not built | - | - | - |
+| ctrl_reset | `ctrl_reset.unknown_outputs` | <= 0 | not built | - | - | - |
+| ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | not built | - | - | - |
+| ctrl_hold | `ctrl_flow.hold_slack_ns` | >= 0 ns | not built | - | - | - |
+| ctrl_route | `ctrl_flow.route_violations` | <= 0 | not built | - | - | - |
+
+At tt the low-range rows (`lr_error`, `fa500`) read 0 by construction. The trim and the measurement use
+the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `at_trim_conditions = 1`.
+The same run printed the half differences behind them, 10.25 pA and 517 fA. `hr_rout` runs its 20
+mismatch samples at tt only. A single run of the same commit with nominal devices at ff_hot
+(`signoff sim signoff/gs_channel.toml hr_rout --corner ff_hot --samples 0`) gave 596 MOhm.
 
 ## Use
 
