@@ -83,8 +83,8 @@ range's DAC value.
 
 ELEC must carry more capacitance than N. With a purely resistive load the bridged quad shows the
 difference as its load capacitance, and a negative difference is unstable. The electrode's double layer
-covers this in use. With ELEC shorted to VREF the schematic quad shows 55 fF more at ELEC than at N
-(``loop_dt`` at tt, schematic).
+covers this in use. The schematic shows 63 fF more at ELEC than at N at every corner (``elec_net_load_ff``
+of bench ``loop_dt`` in the CI run of commit 8cf7e41).
 
 4. Error budget
 ---------------

@@ -29,9 +29,9 @@ its charge by ``.ic``, raised by exp(t/(Rct Cdl)) for the time it discharges bef
 ---------------------------------------------------------
 
 With SAMPLE low at the start, HOLD floated and the operating point failed. The transient fallback left a
-false conductance of about 2 pS on HOLD, which read as a droop of 1.76 mV (about 8 pA). The hold bench
-now starts with SAMPLE high, so HOLD is driven at the operating point, and the measured droop at 70 C is
-0.005 mV at tt.
+false conductance of about 2 pS on HOLD, which read as a droop of 1.76 mV (about 8 pA) in the hold bench at
+tt and 70 C on the schematic. The hold bench now starts with SAMPLE high, so HOLD is driven at the
+operating point, and the droop of the same bench is 0.005 mV (CI run of commit 8cf7e41).
 
 4. Non-overlap generator: NaN operating point at ff and 0 C
 -----------------------------------------------------------
@@ -53,10 +53,12 @@ up.
 ------------------------------------------------------
 
 The first gs_rbk showed a step of about 430 uV in its input offset where the PMOS pair hands over to the
-NMOS pair, which is close to the 0.5 mV budget of the trimmed readback error. The summing stage's
+NMOS pair, in a DC sweep of the buffer alone at tt on the schematic. That is close to the 0.5 mV budget of
+the trimmed readback error. The summing stage's
 devices were near the edge of saturation as the pair currents traded places. Biasing the summing
 stage's sources at 0.5 V and its sinks at 0.37 V, with a replica floating source in the mirror branch,
-cut the step to about 50 uV with nominal devices.
+cut the step to about 50 uV with nominal devices in the same sweep. The trimmed readback error of bench
+``rbk_trim`` is now at most 0.108 mV (CI run of commit 8cf7e41).
 
 7. Low-range decks: a million time steps
 ----------------------------------------
