@@ -11,6 +11,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -60,6 +61,27 @@ def environment():
     if missing:
         raise SimulationError(f"not set: {', '.join(missing)}")
     return {name: os.environ[name] for name in names}
+
+
+def corner_setting():
+    """Header, netlist, run folder, supply, temperature and logic supply of the corner signoff runs."""
+    env = environment()
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    return {"header": header, "netlist": env["SIGNOFF_NETLIST"], "folder": env["SIGNOFF_DIR"],
+            "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"]), "vddd": corner_vddd(header)}
+
+
+def print_figures(label, compute):
+    """Prints the figures that compute() returns as 'name = value' and returns 0. On any failure it
+    prints nothing to stdout, says why on stderr and returns 1."""
+    try:
+        figures = compute()
+    except (SimulationError, MeasurementError, OSError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def header_at(text, vdd=None, temp=None, vddd=None):

@@ -16,7 +16,6 @@ import channel_sim as sim  # noqa: E402
 import loop_dt  # noqa: E402
 from spicedata import MeasurementError, read_values, read_wrdata  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 PROBE_HZ = 100e3
 # VO carries two bridges and, in P2, two switched capacitors, plus the wire between blocks
 VO_LOAD = "810f"
@@ -169,18 +168,8 @@ def figures(amplifier, caps):
 
 
 def main(argv):
-    try:
-        env = sim.environment()
-        header = Path(env["SIGNOFF_HEADER"]).read_text()
-        setting = {"folder": env["SIGNOFF_DIR"], "netlist": env["SIGNOFF_NETLIST"], "header": header,
-                   "vdd": float(env["SIGNOFF_VDD"]), "vddd": sim.corner_vddd(header)}
-        result = figures(*measure(setting))
-    except (sim.SimulationError, MeasurementError, OSError, ValueError, np.linalg.LinAlgError) as error:
-        print(f"loop_dt: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # numpy's LinAlgError is a ValueError, so a singular map fails the bench too
+    return sim.print_figures("loop_dt", lambda: figures(*measure(sim.corner_setting())))
 
 
 if __name__ == "__main__":

@@ -8,25 +8,22 @@ Trim runs at the corner's process, 3.3 V, 27 C and vddd 1.2 V; measurement runs 
 supply and temperature, which signoff sets in $SIGNOFF_HEADER.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_sim as sim  # noqa: E402
 import trim  # noqa: E402
-from spicedata import MeasurementError, read_values  # noqa: E402
+from spicedata import read_values  # noqa: E402
 
 FULL_SCALE = 1e-6
 RCT = 200e3
 
 
 def _setting():
-    env = sim.environment()
-    header = Path(env["SIGNOFF_HEADER"]).read_text()
-    return {"header": header, "netlist": env["SIGNOFF_NETLIST"], "folder": env["SIGNOFF_DIR"],
-            "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"]), "vddd": sim.corner_vddd(header),
-            "trim_header": sim.header_at(header, vdd=sim.TRIM_VDD, temp=sim.TRIM_TEMP, vddd=sim.TRIM_VDDD)}
+    setting = sim.corner_setting()
+    setting["trim_header"] = sim.header_at(setting["header"], vdd=sim.TRIM_VDD, temp=sim.TRIM_TEMP, vddd=sim.TRIM_VDDD)
+    return setting
 
 
 def _trim_run(setting, inputs, band, **options):
@@ -147,14 +144,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: trim_bench.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[1]](_setting())
-    except (sim.SimulationError, MeasurementError, OSError, ValueError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return sim.print_figures(argv[1], lambda: BENCHES[argv[1]](_setting()))
 
 
 if __name__ == "__main__":

@@ -100,3 +100,10 @@ def test_runaway_loop_reads_the_cap():
     runaway = loop(clock=500, load=300e3)
     runaway.bridge["b"] = UNIT / 2
     assert loop_dt.poles(runaway)[0] == loop_dt.POLE_CAP
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert loop_bench.main(["loop_bench.py"]) == 1
+    assert capsys.readouterr().out == ""
