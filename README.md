@@ -27,9 +27,10 @@ capacitor, so the loop settles in one clock period. The high range clocks the qu
 The table lists every locked row of `signoff/gs_channel.limits.toml` with the figure measured at each
 corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C). Where a row runs at 0 and
 70 C, or over mismatch samples, the worst value at that corner is given. Every figure comes from the
-schematic netlists, and all of them come from one run: `.ci/run` on a clean clone of commit 8cf7e41
-(`signoff run signoff/gs_channel.toml`, verdict SIGNOFF OPEN, spec check 1542 s on 8 cores). A dash marks
-a corner at which the row does not run. The rows marked "not built" stand in `signoff/pending`.
+schematic netlists, and all of them come from `.ci/run` on a clean clone of commit 8cf7e41
+(`signoff run signoff/gs_channel.toml`, verdict SIGNOFF OPEN, spec check 1542 s on 8 cores). A second
+`.ci/run` on a clean clone of commit 723dd49 printed the same figures (spec check 1606 s). A dash marks a
+corner at which the row does not run. The rows marked "not built" stand in `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
