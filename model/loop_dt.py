@@ -132,13 +132,19 @@ def _active(loop):
     return [index for index in range(U) if index != QE or loop.load is not None]
 
 
+def _finite_map(loop):
+    """The period map, or None for a loop that grows past floating point within one period."""
+    with np.errstate(over="ignore", invalid="ignore"):
+        full = period_map(loop)
+    return full if np.all(np.isfinite(full)) else None
+
+
 def poles(loop):
     """Eigenvalues of the map over the states that move, largest magnitude first. A loop that grows
     past floating point within one period reads POLE_CAP."""
     active = _active(loop)
-    with np.errstate(over="ignore", invalid="ignore"):
-        full = period_map(loop)
-    if not np.all(np.isfinite(full)):
+    full = _finite_map(loop)
+    if full is None:
         return np.array([POLE_CAP])
     values = np.linalg.eigvals(full[np.ix_(active, active)])
     return values[np.argsort(-np.abs(values))]
@@ -161,9 +167,8 @@ def settle_periods(loop, vin=0.5, elec_before=0.3, limit=1000, tolerance=1e-3):
     """
     if loop.load is not None:
         raise ValueError("settling is taken with ELEC held")
-    with np.errstate(over="ignore", invalid="ignore"):
-        full = period_map(loop)
-    if not np.all(np.isfinite(full)):
+    full = _finite_map(loop)
+    if full is None:
         return limit
     state = steady_state(loop, vin, elec_before)
     final = steady_state(loop, vin, 0.0)[VO]
