@@ -9,7 +9,8 @@ Design review of the channel plan
 ------------------------------
 
 The plan was reviewed against the specification and the locked limits before design work started. The
-table lists each finding, the fix taken into the plan, and the run or test of this project that covers it.
+figures in the failing cases were worked by hand from the plan and the PDK's model files, with no
+simulation. The table lists each finding, the fix taken into the plan, and the run or test of this project that covers it.
 A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pytest file in ``tests/``.
 
 .. list-table::
