@@ -1,17 +1,27 @@
 # -----------------------------------------------------------------------------------------------------
-# Makefile   Simulation and sign-off of the channel
+# Makefile   Simulation, layout and sign-off of the channel
 # -----------------------------------------------------------------------------------------------------
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN    := $(patsubst layout/%.py,%,$(wildcard layout/gs_*.py))
+GDS      := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: sim test unit signoff
+.PHONY: sim test unit signoff layout
 
 # whole channel at the typical corner
 sim:
 	signoff sim signoff/gs_channel.toml channel --corner tt
 
+# drawn blocks
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
 # what CI runs
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

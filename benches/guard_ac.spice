@@ -1,6 +1,6 @@
-Guard driver loop gain with the shield load
+Guard driver loop gain with the shield load, and its step response
 * ---------------------------------------------------------------------------------------------
-* guard_ac.spice   Guard driver loop gain, Tian probe
+* guard_ac.spice   Guard driver loop gain, Tian probe, step
 * ---------------------------------------------------------------------------------------------
 
 * supplies and reference
@@ -10,7 +10,8 @@ Vrange_hi  range_high  0  {vddd}
 Vrange_lo  range_low   0  0
 Vssa   vssa  0     0
 Vddb   vddb  0     {vdd}
-Vref   vref  0     {vdd/2}
+* the electrode steps up by 50 mV at 100 ns
+Vref   vref  0     dc {vdd/2} pwl(0 {vdd/2} 100n {vdd/2} 101n {vdd/2+0.05})
 
 * electrode series resistance and bias
 Rs     vref  elec  1k
@@ -46,6 +47,17 @@ ac dec 20 1 10g
 let v2_mid = v(guard)
 let i2_mid = i(vtian_mid)
 wrdata tian_mid.txt ac1.v1_mid ac1.i1_mid v2_mid i2_mid
+
+* step response; every result is cleared first, because a failed meas keeps its last value
+tran 0.1n 2u
+let before = 0
+let after = 0
+let peak = 1e3
+meas tran before find v(guard) at=99n
+meas tran after  find v(guard) at=2u
+meas tran peak   max  v(guard) from=100n to=2u
+let overshoot = (peak - after) / (after - before) * 100
+echo "overshoot_pct = $&overshoot"
 .endc
 
 .end

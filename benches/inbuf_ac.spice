@@ -1,97 +1,82 @@
-Input buffer loop gain at unity gain
+Input buffer loop gain at unity gain, and its step response
 * ---------------------------------------------------------------------------------------------
-* inbuf_ac.spice   Input buffer loop gain, Tian probe
+* inbuf_ac.spice   Input buffer loop gain, Tian probe, step
 * ---------------------------------------------------------------------------------------------
+
+* one case: buffer with its bias, the bridge and a closed arm of the quad on VIN
+.subckt inbuf_case src vdda vddd range vref out vin
+Rin     src    inp    1k
+Ichip   vdda   ibias  5u
+Rchip   vdda   ibias  100meg
+Cchip   vdda   ibias  1p
+Xbias   ibias range ib nc_hamp nc_guard nc_rbk vdda vddd 0 gs_bias
+Xdut    inp vin out ib vdda 0 gs_inbuf
+Xbridge vin vref cap_cmim w=11.55u l=11.55u
+XTn     vin vdda top 0 sg13_hv_nmos w=0.6u l=0.45u
+XTp     vin 0 top vdda sg13_hv_pmos w=1.2u l=0.4u
+Xsc     top 0 cap_cmim w=11.55u l=11.55u
+Cwire   vin 0 10f
+.ends inbuf_case
 
 * supplies and reference
-Vdda  vdda  0    {vdd}
+Vdda       vdda        0  {vdd}
 Vddd       vddd        0  {vddd}
 Vrange_hi  range_high  0  {vddd}
-Vrange_lo  range_low   0  0
-Vssa  vssa  0    0
-Vref  vref  0    {vdd/2}
-Vddb  vddb  0    {vdd}
+Vref       vref        0  {vdd/2}
 
-* case mid
-Vin_mid   src_mid  0   {vdd/2}
-Rin_mid   src_mid  inp_mid  1k
-Ichip_mid  vddb  ibias_mid  5u
-Rchip_mid  vddb  ibias_mid  100meg
-Cchip_mid  vddb  ibias_mid  1p
-Xbias_mid  ibias_mid  range_high  ib_mid  nc_hamp_mid  nc_guard_mid  nc_rbk_mid  vddb  vddd  0  gs_bias
-Xdut_mid  inp_mid vin_mid out_mid ib_mid vdda vssa gs_inbuf
-Vtian_mid vin_mid out_mid dc 0 ac 0
-Itian_mid 0 vin_mid dc 0 ac 0
-Xbridge_mid vin_mid vref cap_cmim w=11.55u l=11.55u
-XTn_mid   vin_mid vdda top_mid vssa sg13_hv_nmos w=0.6u l=0.45u
-XTp_mid   vin_mid vssa top_mid vdda sg13_hv_pmos w=1.2u l=0.4u
-Xsc_mid   top_mid vssa cap_cmim w=11.55u l=11.55u
-Cwire_mid vin_mid vssa 10f
-
-* case low
-Vin_low   src_low  0   {vdd/2-0.5}
-Rin_low   src_low  inp_low  1k
-Ichip_low  vddb  ibias_low  5u
-Rchip_low  vddb  ibias_low  100meg
-Cchip_low  vddb  ibias_low  1p
-Xbias_low  ibias_low  range_high  ib_low  nc_hamp_low  nc_guard_low  nc_rbk_low  vddb  vddd  0  gs_bias
-Xdut_low  inp_low vin_low out_low ib_low vdda vssa gs_inbuf
-Vtian_low vin_low out_low dc 0 ac 0
-Itian_low 0 vin_low dc 0 ac 0
-Xbridge_low vin_low vref cap_cmim w=11.55u l=11.55u
-XTn_low   vin_low vdda top_low vssa sg13_hv_nmos w=0.6u l=0.45u
-XTp_low   vin_low vssa top_low vdda sg13_hv_pmos w=1.2u l=0.4u
-Xsc_low   top_low vssa cap_cmim w=11.55u l=11.55u
-Cwire_low vin_low vssa 10f
-
-* case high
-Vin_high   src_high  0   {vdd/2+0.5}
-Rin_high   src_high  inp_high  1k
-Ichip_high  vddb  ibias_high  5u
-Rchip_high  vddb  ibias_high  100meg
-Cchip_high  vddb  ibias_high  1p
-Xbias_high  ibias_high  range_high  ib_high  nc_hamp_high  nc_guard_high  nc_rbk_high  vddb  vddd  0  gs_bias
-Xdut_high  inp_high vin_high out_high ib_high vdda vssa gs_inbuf
+* cases at mid-rail and at both ends of the input range, each stepped up by 50 mV at 100 ns
+Vin_mid   src_mid   0 dc {vdd/2}     pwl(0 {vdd/2}     100n {vdd/2}     101n {vdd/2+0.05})
+Vin_low   src_low   0 dc {vdd/2-0.5} pwl(0 {vdd/2-0.5} 100n {vdd/2-0.5} 101n {vdd/2-0.45})
+Vin_high  src_high  0 dc {vdd/2+0.5} pwl(0 {vdd/2+0.5} 100n {vdd/2+0.5} 101n {vdd/2+0.55})
+Xmid   src_mid  vdda vddd range_high vref out_mid  vin_mid  inbuf_case
+Xlow   src_low  vdda vddd range_high vref out_low  vin_low  inbuf_case
+Xhigh  src_high vdda vddd range_high vref out_high vin_high inbuf_case
+Vtian_mid  vin_mid  out_mid  dc 0 ac 0
+Itian_mid  0        vin_mid  dc 0 ac 0
+Vtian_low  vin_low  out_low  dc 0 ac 0
+Itian_low  0        vin_low  dc 0 ac 0
 Vtian_high vin_high out_high dc 0 ac 0
-Itian_high 0 vin_high dc 0 ac 0
-Xbridge_high vin_high vref cap_cmim w=11.55u l=11.55u
-XTn_high   vin_high vdda top_high vssa sg13_hv_nmos w=0.6u l=0.45u
-XTp_high   vin_high vssa top_high vdda sg13_hv_pmos w=1.2u l=0.4u
-Xsc_high   top_high vssa cap_cmim w=11.55u l=11.55u
-Cwire_high vin_high vssa 10f
+Itian_high 0        vin_high dc 0 ac 0
 
 .control
+set cases = ( mid low high )
 op
-let idd_ua = -i(vdda)*1e6/3
+let idd_ua = -i(vdda) * 1e6 / 3
 echo inbuf_idd_ua = $&idd_ua
 
-* loop gain, two runs
-alter @vtian_mid[acmag]=1
-alter @vtian_low[acmag]=1
-alter @vtian_high[acmag]=1
+* loop gain, voltage then current injection
+foreach case $cases
+  alter @vtian_{$case}[acmag] = 1
+end
 ac dec 20 1 10g
-let v1_mid = v(vin_mid)
-let i1_mid = i(vtian_mid)
-let v1_low = v(vin_low)
-let i1_low = i(vtian_low)
-let v1_high = v(vin_high)
-let i1_high = i(vtian_high)
-alter @vtian_mid[acmag]=0
-alter @vtian_low[acmag]=0
-alter @vtian_high[acmag]=0
-alter @itian_mid[acmag]=1
-alter @itian_low[acmag]=1
-alter @itian_high[acmag]=1
+foreach case $cases
+  let v1_{$case} = v(vin_{$case})
+  let i1_{$case} = i(vtian_{$case})
+  alter @vtian_{$case}[acmag] = 0
+  alter @itian_{$case}[acmag] = 1
+end
 ac dec 20 1 10g
-let v2_mid = v(vin_mid)
-let i2_mid = i(vtian_mid)
-wrdata tian_mid.txt ac1.v1_mid ac1.i1_mid v2_mid i2_mid
-let v2_low = v(vin_low)
-let i2_low = i(vtian_low)
-wrdata tian_low.txt ac1.v1_low ac1.i1_low v2_low i2_low
-let v2_high = v(vin_high)
-let i2_high = i(vtian_high)
-wrdata tian_high.txt ac1.v1_high ac1.i1_high v2_high i2_high
+foreach case $cases
+  let v2_{$case} = v(vin_{$case})
+  let i2_{$case} = i(vtian_{$case})
+  wrdata tian_{$case}.txt ac1.v1_{$case} ac1.i1_{$case} v2_{$case} i2_{$case}
+end
+
+* step response; every result is cleared first, because a failed meas keeps its last value
+tran 0.05n 600n
+let overshoot_max = 0
+foreach case $cases
+  let before = 0
+  let after = 0
+  let peak = 1e3
+  meas tran before find v(vin_{$case}) at=99n
+  meas tran after  find v(vin_{$case}) at=600n
+  meas tran peak   max  v(vin_{$case}) from=100n to=600n
+  let overshoot = (peak - after) / (after - before) * 100
+  let overshoot_max = max(overshoot_max, overshoot)
+  echo "overshoot_{$case}_pct = $&overshoot"
+end
+echo "overshoot_pct = $&overshoot_max"
 .endc
 
 .end

@@ -5,14 +5,14 @@
 
 * bias and clock
 Xbias  IBIAS RANGE ib_inbuf ib_hamp ib_guard ib_rbk VDDA VDDD VSSA gs_bias
-Xnol   CLK EN p1 p1b p2 p2b VDDA VDDD VSSA gs_nol
+Xnol   CLK EN p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b VDDA VDDD VSSA gs_nol
 
 * input path
 Xhold  DAC hold SAMPLE vin VDDA VDDD VSSA gs_hold
 Xinbuf hold vin vin ib_inbuf VDDA VSSA gs_inbuf
 
 * Howland pump
-Xquad  vin VREF n ELEC vo p1 p1b p2 p2b VDDA VSSA gs_scquad
+Xquad  vin VREF n ELEC vo p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b VDDA VSSA gs_scquad
 Xhamp  ELEC n vo ib_hamp VDDA VSSA gs_hamp
 
 * electrode side
@@ -29,6 +29,14 @@ Cw_p1       p1       VSSA 10f
 Cw_p1b      p1b      VSSA 10f
 Cw_p2       p2       VSSA 10f
 Cw_p2b      p2b      VSSA 10f
+Cw_pc1      pc1      VSSA 10f
+Cw_pc1b     pc1b     VSSA 10f
+Cw_pc2      pc2      VSSA 10f
+Cw_pc2b     pc2b     VSSA 10f
+Cw_pd1      pd1      VSSA 10f
+Cw_pd1b     pd1b     VSSA 10f
+Cw_pd2      pd2      VSSA 10f
+Cw_pd2b     pd2b     VSSA 10f
 Cw_ib_inbuf ib_inbuf VSSA 10f
 Cw_ib_hamp  ib_hamp  VSSA 10f
 Cw_ib_guard ib_guard VSSA 10f

@@ -51,20 +51,4 @@ XMNO   OUT    gn     VSSA   VSSA   sg13_hv_nmos w=48u  l=0.5u ng=8   $ 240 uA qu
 XCC1   gp     OUT    cap_cmim w=14.1u l=14.1u                        $ 0.3 pF, half of the Miller capacitance
 XCC2   gn     OUT    cap_cmim w=14.1u l=14.1u
 
-* wire loads
-Cw_tail  tail  VSSA 2f
-Cw_f1    f1    VSSA 2f
-Cw_f2    f2    VSSA 2f
-Cw_d5    d5    VSSA 2f
-Cw_s9    s9    VSSA 2f
-Cw_s10   s10   VSSA 2f
-Cw_gp    gp    VSSA 2f
-Cw_gn    gn    VSSA 2f
-Cw_vbp   vbp   VSSA 2f
-Cw_vcp   vcp   VSSA 2f
-Cw_vcn   vcn   VSSA 2f
-Cw_vbpab vbpab VSSA 2f
-Cw_vbnab vbnab VSSA 2f
-Cw_nb1   nb1   VSSA 2f
-Cw_pb1   pb1   VSSA 2f
 .ends gs_hamp

@@ -5,7 +5,9 @@
 * first node in P1 and to its second node in P2. A 200 fF bridge joins the two nodes, so the charge that an
 * arm dumps is returned through its bridge and the ideal loop settles in one period. The bridge's bottom
 * plate goes to the low-impedance node (VREF, VIN or VO) to keep its substrate parasitic off N and ELEC.
-.subckt gs_scquad VIN VREF N ELEC VO P1 P1B P2 P2B VDDA VSSA
+* Arms A and B take the free-running phases P1 and P2. Arms C and D have gate lines of their own, so that
+* with EN low C parks on VIN and D on VO while A and B keep N on a switched-capacitor path.
+.subckt gs_scquad VIN VREF N ELEC VO P1 P1B P2 P2B PC1 PC1B PC2 PC2B PD1 PD1B PD2 PD2B VDDA VSSA
 
 * arm A, VREF then N
 XNA1  VREF P1  top_a VSSA sg13_hv_nmos w=0.6u l=0.45u     $ twice minimum width, 8.5 kOhm at ss 0 C 3.0 V
@@ -28,28 +30,22 @@ XBB1  N VO cap_cmim w=8.11u l=8.11u
 XBB2  N VO cap_cmim w=8.11u l=8.11u
 
 * arm C, VIN then ELEC
-XNC1  VIN  P1  top_c VSSA sg13_hv_nmos w=0.6u l=0.45u
-XPC1  VIN  P1B top_c VDDA sg13_hv_pmos w=1.2u l=0.4u
-XNC2  ELEC P2  top_c VSSA sg13_hv_nmos w=0.6u l=0.45u
-XPC2  ELEC P2B top_c VDDA sg13_hv_pmos w=1.2u l=0.4u
+XNC1  VIN  PC1  top_c VSSA sg13_hv_nmos w=0.6u l=0.45u
+XPC1  VIN  PC1B top_c VDDA sg13_hv_pmos w=1.2u l=0.4u
+XNC2  ELEC PC2  top_c VSSA sg13_hv_nmos w=0.6u l=0.45u
+XPC2  ELEC PC2B top_c VDDA sg13_hv_pmos w=1.2u l=0.4u
 XCC1  top_c VSSA cap_cmim w=8.11u l=8.11u
 XCC2  top_c VSSA cap_cmim w=8.11u l=8.11u
 XBC1  ELEC VIN cap_cmim w=8.11u l=8.11u
 XBC2  ELEC VIN cap_cmim w=8.11u l=8.11u
 
 * arm D, ELEC then VO
-XND1  ELEC P1  top_d VSSA sg13_hv_nmos w=0.6u l=0.45u
-XPD1  ELEC P1B top_d VDDA sg13_hv_pmos w=1.2u l=0.4u
-XND2  VO   P2  top_d VSSA sg13_hv_nmos w=0.6u l=0.45u
-XPD2  VO   P2B top_d VDDA sg13_hv_pmos w=1.2u l=0.4u
+XND1  ELEC PD1  top_d VSSA sg13_hv_nmos w=0.6u l=0.45u
+XPD1  ELEC PD1B top_d VDDA sg13_hv_pmos w=1.2u l=0.4u
+XND2  VO   PD2  top_d VSSA sg13_hv_nmos w=0.6u l=0.45u
+XPD2  VO   PD2B top_d VDDA sg13_hv_pmos w=1.2u l=0.4u
 XCD1  top_d VSSA cap_cmim w=8.11u l=8.11u
 XCD2  top_d VSSA cap_cmim w=8.11u l=8.11u
 XBD1  ELEC VO cap_cmim w=8.11u l=8.11u
 XBD2  ELEC VO cap_cmim w=8.11u l=8.11u
-
-* wire loads
-Cw_top_a top_a VSSA 2f
-Cw_top_b top_b VSSA 2f
-Cw_top_c top_c VSSA 2f
-Cw_top_d top_d VSSA 2f
 .ends gs_scquad

@@ -103,7 +103,7 @@ def capacitance_deck(header, netlist, vdd, vddd, state, island):
              f"Vp2 p2 0 {vdd * phase_2}", f"Vp2b p2b 0 {vdd * (1 - phase_2)}"]
     for node in NODES:
         lines.append(f"V{node} {node} 0 dc {vdd / 2} ac {1 if node == island else 0}")
-    lines += ["Xquad vin vref n elec vo p1 p1b p2 p2b vdda 0 gs_scquad",
+    lines += ["Xquad vin vref n elec vo p1 p1b p2 p2b p1 p1b p2 p2b p1 p1b p2 p2b vdda 0 gs_scquad",
               "Xamp elec n amp_out ib_hamp vdda 0 gs_hamp", f"Camp amp_out 0 {VO_LOAD}",
               "Xguard elec guard guard ib_guard vdda 0 gs_guard", "Cguard guard 0 20p",
               "Xrbk elec rbk rbk ib_rbk vdda 0 gs_rbk", "Crbk rbk 0 10p",

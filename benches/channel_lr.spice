@@ -1,0 +1,84 @@
+* channel_lr: low-range enable transients of the whole channel, +-100 mV at 500 Hz
+* -----------------------------------------------------------------------------------------------------
+* channel_lr.spice   Low-range enable transients of the whole channel
+* -----------------------------------------------------------------------------------------------------
+.include benches/electrode.spice
+.include cells/gs_channel.spice
+.include benches/channel_env.spice
+
+* supplies ramp together over 2 us
+Vdda     vdda     0 pwl(0 0 2u {vdd})
+Vddd     vddd     0 pwl(0 0 2u {vddd})
+Vddd_ctl vddd_ctl 0 pwl(0 0 2u {vddd})
+Ece      ce_ref   0 vdda 0 0.5
+Vam      elec_dut elec 0
+
+* DAC: VREF+0.1 V, then VREF-0.1 V from 8.06 ms
+Edac     dac_src  dac_offset vdda 0 0.5
+Vdac     dac_offset 0 pwl(0 0.1 8.06m 0.1 8.06001m -0.1)
+
+* controller commands
+* The top plates of A and B hold no charge after the supply ramp, so VO sits at a rail until they have
+* switched through both phases. EN therefore rises one full CLK period after power-up. Arms C and D
+* start at the CLK rise after the next low half period, 4 ms and 10 ms.
+Vsample  sample_cmd 0 pwl(0 0 2.1u 0 2.101u {vddd} 3.1u {vddd} 3.101u 0 8.07m 0 8.07001m {vddd} 8.071m {vddd} 8.07101m 0)
+Ven      en_cmd     0 pwl(0 0 2.01m 0 2.01001m {vddd} 8.05m {vddd} 8.05001m 0 8.08m 0 8.08001m {vddd})
+Vclk     clk_cmd    0 pulse(0 {vddd} 0 1n 1n 0.999999m 2m)
+Vrange   range_cmd  0 0
+
+* picoampere currents need tight current and charge tolerances
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.save v(elec) i(vam) v(vdda) v(xch.vo) v(xch.hold)
+.tran 2u 14m 0 40u uic
+
+.control
+run
+let near_rail = (v(xch.vo) gt v(vdda) - 0.2) + (v(xch.vo) lt 0.2)
+
+* charge displaced by the second strobe with EN low
+meas tran q_strobe integ i(vam) from=8.065m to=8.079m
+meas tran hold_a find v(xch.hold) at=8.065m
+meas tran hold_b find v(xch.hold) at=8.079m
+let strobe_ff = q_strobe / (hold_b - hold_a) * 1e15
+
+* parked quad, VO before each EN
+meas tran vo_pre_plus  find v(xch.vo) at=2.009m
+meas tran vo_pre_minus find v(xch.vo) at=8.079m
+meas tran rail_plus  integ near_rail from=2.01m to=8m
+meas tran rail_minus integ near_rail from=8.08m to=14m
+
+* first two periods after EN, against the nominal 20 fC packet
+meas tran q1_plus  integ i(vam) from=4m to=6m
+meas tran q2_plus  integ i(vam) from=6m to=8m
+meas tran q1_minus integ i(vam) from=10m to=12m
+meas tran q2_minus integ i(vam) from=12m to=14m
+let first_err_1p = abs(q1_plus / 20f - 1) * 100
+let first_err_2p = abs(q2_plus / 20f - 1) * 100
+let first_err_1m = abs(q1_minus / -20f - 1) * 100
+let first_err_2m = abs(q2_minus / -20f - 1) * 100
+let first_err = max(max(first_err_1p, first_err_2p), max(first_err_1m, first_err_2m))
+
+let rail_plus_us = rail_plus * 1e6
+let rail_minus_us = rail_minus * 1e6
+let q1_plus_fc = q1_plus * 1e15
+let q2_plus_fc = q2_plus * 1e15
+let q1_minus_fc = q1_minus * 1e15
+let q2_minus_fc = q2_minus * 1e15
+echo "strobe_ff = $&strobe_ff"
+let vo_pre_min = min(vo_pre_plus, vo_pre_minus)
+let vo_pre_max = max(vo_pre_plus, vo_pre_minus)
+let rail_us = rail_plus_us + rail_minus_us
+echo "vo_pre_min_v = $&vo_pre_min"
+echo "vo_pre_max_v = $&vo_pre_max"
+echo "rail_us = $&rail_us"
+echo "vo_pre_plus_v = $&vo_pre_plus"
+echo "vo_pre_minus_v = $&vo_pre_minus"
+echo "rail_plus_us = $&rail_plus_us"
+echo "rail_minus_us = $&rail_minus_us"
+echo "q1_plus_fc = $&q1_plus_fc"
+echo "q2_plus_fc = $&q2_plus_fc"
+echo "q1_minus_fc = $&q1_minus_fc"
+echo "q2_minus_fc = $&q2_minus_fc"
+echo "first_err_pct = $&first_err"
+.endc
+.end

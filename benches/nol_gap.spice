@@ -1,0 +1,89 @@
+* nol_gap: non-overlap gaps and edges of gs_nol at 10 MHz
+* -----------------------------------------------------------------------------------------------------
+* nol_gap.spice   Non-overlap generator gaps and edges
+* -----------------------------------------------------------------------------------------------------
+* Each gap runs from the later edge of the pair that opens a switch to the earlier edge of the pair that
+* closes the next one, both at half supply.
+
+* the latches have no static operating point, so the supplies ramp from zero
+Vdda     vdda     0  pwl(0 0 0.1u {vdd})
+Vddd     vddd     0  pwl(0 0 0.1u {vddd})
+Vclk     clk_cmd  0  pulse(0 {vddd} 0 1n 1n 49n 100n)
+Ven      en_cmd   0  pwl(0 0 0.2u 0 0.201u {vddd})
+Xbuf_clk clk      clk_cmd vddd 0 sg13g2_buf_4
+Xbuf_en  en       en_cmd  vddd 0 sg13g2_buf_4
+
+Xnol clk en p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b vdda vddd 0 gs_nol
+
+* gate loads of the quad and its wiring, two arms on P1 and P2, one on the others
+Cp1   p1   0 20f
+Cp1b  p1b  0 20f
+Cp2   p2   0 20f
+Cp2b  p2b  0 20f
+Cpc1  pc1  0 15f
+Cpc1b pc1b 0 15f
+Cpc2  pc2  0 15f
+Cpc2b pc2b 0 15f
+Cpd1  pd1  0 15f
+Cpd1b pd1b 0 15f
+Cpd2  pd2  0 15f
+Cpd2b pd2b 0 15f
+
+.options method=gear reltol=1e-4
+.tran 10p 1.2u 0 0.1n uic
+.control
+run
+meas tran supply find v(vdda) at=1u
+let half = supply / 2
+let low = supply * 0.1
+let high = supply * 0.9
+
+* gaps after the CLK rise at 1.0 us (phase 2 to 1) and the fall at 1.05 us (phase 1 to 2)
+let gap_min = 1
+let gap_max = 0
+* every result is cleared first, because a failed meas keeps the value of the last pass
+foreach arm p pc pd
+  let off2_n = 1
+  let off2_p = 1
+  let on1_n = 0
+  let on1_p = 0
+  let off1_n = 1
+  let off1_p = 1
+  let on2_n = 0
+  let on2_p = 0
+  meas tran off2_n when v({$arm}2)=$&half fall=1 td=1u
+  meas tran off2_p when v({$arm}2b)=$&half rise=1 td=1u
+  meas tran on1_n  when v({$arm}1)=$&half rise=1 td=1u
+  meas tran on1_p  when v({$arm}1b)=$&half fall=1 td=1u
+  meas tran off1_n when v({$arm}1)=$&half fall=1 td=1.04u
+  meas tran off1_p when v({$arm}1b)=$&half rise=1 td=1.04u
+  meas tran on2_n  when v({$arm}2)=$&half rise=1 td=1.04u
+  meas tran on2_p  when v({$arm}2b)=$&half fall=1 td=1.04u
+  let gap21 = min(on1_n, on1_p) - max(off2_n, off2_p)
+  let gap12 = min(on2_n, on2_p) - max(off1_n, off1_p)
+  let gap_min = min(gap_min, min(gap21, gap12))
+  let gap_max = max(gap_max, max(gap21, gap12))
+  let gap21_ns = gap21 * 1e9
+  let gap12_ns = gap12 * 1e9
+  echo "gap21_{$arm}_ns = $&gap21_ns"
+  echo "gap12_{$arm}_ns = $&gap12_ns"
+end
+
+* 10 to 90 % edges of every line
+let edge_max = 0
+foreach line p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b
+  let edge_rise = 1
+  let edge_fall = 1
+  meas tran edge_rise trig v({$line}) val=$&low rise=1 td=1u targ v({$line}) val=$&high rise=1 td=1u
+  meas tran edge_fall trig v({$line}) val=$&high fall=1 td=1u targ v({$line}) val=$&low fall=1 td=1u
+  let edge_max = max(edge_max, max(edge_rise, edge_fall))
+end
+
+let gap_min_ns = gap_min * 1e9
+let gap_max_ns = gap_max * 1e9
+let edge_ns = edge_max * 1e9
+echo "gap_min_ns = $&gap_min_ns"
+echo "gap_max_ns = $&gap_max_ns"
+echo "edge_ns = $&edge_ns"
+.endc
+.end
