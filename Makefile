@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    := $(patsubst layout/%.py,%,$(wildcard layout/gs_*.py))
 GDS      := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: sim test unit signoff layout
+.PHONY: sim test unit signoff layout pictures crossings
 
 # whole channel at the typical corner
 sim:
@@ -16,9 +16,19 @@ sim:
 # drawn blocks
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py cells/%.spice
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
+
+# layout pictures for the datasheet
+pictures: $(patsubst %,doc/%_layout.png,$(DRAWN))
+
+doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+
+# block benches at the crossing corners, outside CI
+crossings:
+	signoff run signoff/crossings/crossings.toml -j 2 --out build/signoff/crossings
 
 # what CI runs
 test: unit layout signoff

@@ -9,7 +9,15 @@
 Vdda     vdda     0  pwl(0 0 0.1u {vdd})
 Vddd     vddd     0  pwl(0 0 0.1u {vddd})
 Vclk     clk_cmd  0  pulse(0 {vddd} 0 1n 1n 49n 100n)
-Ven      en_cmd   0  pwl(0 0 0.2u 0 0.201u {vddd})
+* From 1.2 us EN falls twelve times, 2 to 7 ns after a CLK fall (arm C turning on) and after a CLK rise
+* (arm D), and rises again 250 ns into each 400 ns slot.
+Ven      en_cmd   0  pwl(0 0 0.2u 0 0.201u {vddd} 1252.0n {vddd} 1253.0n 0 1450.5n 0 1451.5n {vddd}
++ 1653.0n {vddd} 1654.0n 0 1850.5n 0 1851.5n {vddd} 2054.0n {vddd} 2055.0n 0 2250.5n 0 2251.5n {vddd}
++ 2455.0n {vddd} 2456.0n 0 2650.5n 0 2651.5n {vddd} 2856.0n {vddd} 2857.0n 0 3050.5n 0 3051.5n {vddd}
++ 3257.0n {vddd} 3258.0n 0 3450.5n 0 3451.5n {vddd} 3702.0n {vddd} 3703.0n 0 3850.5n 0 3851.5n {vddd}
++ 4103.0n {vddd} 4104.0n 0 4250.5n 0 4251.5n {vddd} 4504.0n {vddd} 4505.0n 0 4650.5n 0 4651.5n {vddd}
++ 4905.0n {vddd} 4906.0n 0 5050.5n 0 5051.5n {vddd} 5306.0n {vddd} 5307.0n 0 5450.5n 0 5451.5n {vddd}
++ 5707.0n {vddd} 5708.0n 0 5850.5n 0 5851.5n {vddd})
 Xbuf_clk clk      clk_cmd vddd 0 sg13g2_buf_4
 Xbuf_en  en       en_cmd  vddd 0 sg13g2_buf_4
 
@@ -30,7 +38,7 @@ Cpd2  pd2  0 15f
 Cpd2b pd2b 0 15f
 
 .options method=gear reltol=1e-4
-.tran 10p 1.2u 0 0.1n uic
+.tran 10p 6.0u 0 0.1n uic
 .control
 run
 meas tran supply find v(vdda) at=1u
@@ -79,11 +87,25 @@ foreach line p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b
   let edge_max = max(edge_max, max(edge_rise, edge_fall))
 end
 
+* both switches of a pair conducting at once, through the EN falls too: the lower of the two NMOS gate
+* lines and the lower of the two PMOS gate drives, at their highest
+let overlap = 0
+foreach arm p pc pd
+  let nmos_both = (v({$arm}1) + v({$arm}2) - abs(v({$arm}1) - v({$arm}2))) / 2
+  let pmos_both = supply - (v({$arm}1b) + v({$arm}2b) + abs(v({$arm}1b) - v({$arm}2b))) / 2
+  let nmos_peak = 1e3
+  let pmos_peak = 1e3
+  meas tran nmos_peak max nmos_both from=1.2u to=6.0u
+  meas tran pmos_peak max pmos_both from=1.2u to=6.0u
+  let overlap = max(overlap, max(nmos_peak, pmos_peak))
+end
+
 let gap_min_ns = gap_min * 1e9
 let gap_max_ns = gap_max * 1e9
 let edge_ns = edge_max * 1e9
 echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "edge_ns = $&edge_ns"
+echo "overlap_v = $&overlap"
 .endc
 .end

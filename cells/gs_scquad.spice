@@ -14,9 +14,9 @@ XNA1  VREF P1  top_a VSSA sg13_hv_nmos w=0.6u l=0.45u     $ twice minimum width,
 XPA1  VREF P1B top_a VDDA sg13_hv_pmos w=1.2u l=0.4u      $ twice the NMOS width for equal Ron at mid-rail
 XNA2  N    P2  top_a VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPA2  N    P2B top_a VDDA sg13_hv_pmos w=1.2u l=0.4u
-XCA1  top_a VSSA cap_cmim w=8.11u l=8.11u                 $ 100 fF unit
-XCA2  top_a VSSA cap_cmim w=8.11u l=8.11u
-XBA1  N VREF cap_cmim w=8.11u l=8.11u                     $ bridge equals the arm
+XCA1  top_a VSSA cap_cmim w=7.93u l=7.93u                 $ 95.6 fF, the top plate's wiring adds 4.4 fF a unit
+XCA2  top_a VSSA cap_cmim w=7.93u l=7.93u
+XBA1  N VREF cap_cmim w=8.11u l=8.11u                     $ bridge equals the arm with its wiring
 XBA2  N VREF cap_cmim w=8.11u l=8.11u
 
 * arm B, N then VO
@@ -24,8 +24,8 @@ XNB1  N    P1  top_b VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPB1  N    P1B top_b VDDA sg13_hv_pmos w=1.2u l=0.4u
 XNB2  VO   P2  top_b VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPB2  VO   P2B top_b VDDA sg13_hv_pmos w=1.2u l=0.4u
-XCB1  top_b VSSA cap_cmim w=8.11u l=8.11u
-XCB2  top_b VSSA cap_cmim w=8.11u l=8.11u
+XCB1  top_b VSSA cap_cmim w=7.93u l=7.93u
+XCB2  top_b VSSA cap_cmim w=7.93u l=7.93u
 XBB1  N VO cap_cmim w=8.11u l=8.11u
 XBB2  N VO cap_cmim w=8.11u l=8.11u
 
@@ -34,8 +34,8 @@ XNC1  VIN  PC1  top_c VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPC1  VIN  PC1B top_c VDDA sg13_hv_pmos w=1.2u l=0.4u
 XNC2  ELEC PC2  top_c VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPC2  ELEC PC2B top_c VDDA sg13_hv_pmos w=1.2u l=0.4u
-XCC1  top_c VSSA cap_cmim w=8.11u l=8.11u
-XCC2  top_c VSSA cap_cmim w=8.11u l=8.11u
+XCC1  top_c VSSA cap_cmim w=7.93u l=7.93u
+XCC2  top_c VSSA cap_cmim w=7.93u l=7.93u
 XBC1  ELEC VIN cap_cmim w=8.11u l=8.11u
 XBC2  ELEC VIN cap_cmim w=8.11u l=8.11u
 
@@ -44,8 +44,8 @@ XND1  ELEC PD1  top_d VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPD1  ELEC PD1B top_d VDDA sg13_hv_pmos w=1.2u l=0.4u
 XND2  VO   PD2  top_d VSSA sg13_hv_nmos w=0.6u l=0.45u
 XPD2  VO   PD2B top_d VDDA sg13_hv_pmos w=1.2u l=0.4u
-XCD1  top_d VSSA cap_cmim w=8.11u l=8.11u
-XCD2  top_d VSSA cap_cmim w=8.11u l=8.11u
+XCD1  top_d VSSA cap_cmim w=7.93u l=7.93u
+XCD2  top_d VSSA cap_cmim w=7.93u l=7.93u
 XBD1  ELEC VO cap_cmim w=8.11u l=8.11u
 XBD2  ELEC VO cap_cmim w=8.11u l=8.11u
 .ends gs_scquad

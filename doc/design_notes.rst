@@ -67,3 +67,45 @@ The first low-range trim deck ran for more than 15 minutes without finishing. ng
 print step when no maximum step is given, and the deck asked for a 10 ns print step over 14 ms. The
 low-range decks now give a print step of a thousandth of a period and a maximum step of a fiftieth, with
 breakpoints at every clock and SAMPLE edge.
+
+8. Enable: floating top plates rail VO after EN
+-----------------------------------------------
+
+In the first channel gs_nol held both phases off while EN was low, so the four top plates floated from the
+supply ramp on. The first phase after EN shared their arbitrary charge with N and ELEC. VO sat at a rail for
+150 ns at 10 MHz and for a whole 2 ms period at 500 Hz, where the first two periods moved -13 fC and
++37 fC instead of +20 fC. Holding P1 closed while EN is low fails too, because it parks B's top plate on N,
+which has no DC path. Arms A and B now follow CLK whatever EN is, which keeps N on its switched-capacitor
+path, and arms C and D have gate lines of their own. While EN is low C rests on VIN and D on VO, and both
+start with a full P1 at the first CLK rise after a low half period with EN high. In bench ``channel`` at
+tt on the schematic (``signoff sim signoff/gs_channel.toml channel --corner tt``) VO stays at 1.65 and
+1.67 V before EN, never comes within 0.2 V of a rail after it, and the first two periods move 102.21 and
+102.07 fC against 102.07 fC settled (-102.21 and -101.95 fC against -101.96 fC).
+
+9. Enable: VO at a rail before the first full CLK period at 500 Hz
+------------------------------------------------------------------
+
+The first low-range enable bench raised EN 1.2 us after the supply ramp, while CLK was still in its first
+high half period. The top plates of A and B hold no charge after the ramp, and until they have switched
+through both phases N holds only the ramp's charge, so VO sat at 3.27 V before EN and within 0.2 V of the
+rail for 2.0 ms after it. No switched charge reached ELEC, since C and D were parked. EN must therefore
+rise no earlier than one full CLK period after the supplies and CLK are up, and the bench raises it at
+2.01 ms. VO then sits at 1.64 and 1.65 V before EN and the first two periods move 20.02 and 20.02 fC
+(-20.59 and -20.55 fC), in ``signoff sim signoff/gs_channel.toml channel_lr --corner tt`` with the
+extracted gs_hamp and the other blocks on the schematic.
+
+10. Howland step: the first time step fails with the DC aid
+-----------------------------------------------------------
+
+The step response of the frozen Howland loop reuses the DC aid of ``hamp_ac`` (1 MOhm behind 1e15 H from
+N to VREF and to VO). The transient stopped at its first time point with "timestep too small" at 1e15 H
+and at 100 H. ``hamp_step`` alters both inductors to 10 H before the transient. After the step VO - N
+equals N - VREF, so the two paths carry equal and opposite currents and N keeps its charge. At 1 H the
+drift of the paths read as a 20 % overshoot.
+
+11. Non-overlap bench: no operating point for the latches
+---------------------------------------------------------
+
+``nol_gap`` drives gs_nol alone. Its first version started from a static operating point, which failed in
+gmin and source stepping because the synchronizer's latches have no unique DC state. The bench now ramps
+both supplies over 100 ns from zero and starts with ``uic``, as the channel decks do.

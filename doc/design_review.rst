@@ -141,3 +141,67 @@ review itself.
        current in hold. Pedestal drift joins the 2 % error budget.
      - ``scripts/channel_sim.py`` (benches ``hr_trim``, ``hr_linearity``, ``hr_rout``, ``lr_trim``,
        ``lr100_trim``) and test ``test_channel_sim.py`` (strobes every 256 us, windows in hold)
+
+3. Findings of the review of the first channel
+----------------------------------------------
+
+The netlists and the channel waveforms of the first landed channel were read, and held-out cases were
+simulated on the schematic with ``signoff sim``. The table lists each finding with the fix that was built
+and the run that covers it. A run named here is a bench of ``signoff/gs_channel.toml`` unless it names
+another configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - EN rose while the top plates of the quad floated from the supply ramp. The first phase shared their
+       charge with N and ELEC, so VO sat at a rail for 150 ns at 10 MHz and for a whole 2 ms period at
+       500 Hz, where the first two periods moved -13 fC and +37 fC for +20 fC.
+     - Serious
+     - Arms A and B follow CLK whatever EN is, and arms C and D have gate lines of their own. While EN is
+       low C rests on VIN and D on VO, and both start with a full P1 at the first CLK rise after a low half
+       period with EN high. With CLK stopped, A and B rest in the phase of CLK's level, which differs from
+       the plan (A on VREF and B on VO). No static logic can tell a stopped clock from a running one, so
+       the datasheet asks for CLK to run while EN is low.
+     - Benches ``channel`` and ``channel_lr``, both signs: rows ``en_park_low``, ``en_park_high``,
+       ``en_rail``, ``en_first`` and their ``_lr`` twins. Bench ``nol_gap`` in ``signoff/gs_nol.toml``
+       for the gaps of all three line pairs.
+   * - D2
+     - EN low is not off. The bridges form a live capacitive Howland pump, so a HOLD step moves
+       C_bridge * dV(HOLD) into ELEC.
+     - Serious
+     - The datasheet gives the displaced charge per volt of HOLD step and says that only switched charge
+       stops while EN is low.
+     - Bench ``channel`` (``strobe_plus_ff``, ``strobe_minus_ff``) and ``channel_lr`` (``strobe_ff``)
+   * - D3
+     - CI took 29.4 minutes with schematics only, and the extracted core lengthens every run.
+     - Minor
+     - The high range settles five periods after each input where it settled ten. Bench ``loop_dt``
+       shows four, and the currents of ``hr_linearity`` at tt moved by at most 0.05 nA.
+     - Time of ``.ci/run`` on a clean clone, recorded in ``README.md``
+   * - D4
+     - ``benches/hamp_ac.spice`` pasted one 30-line case twelve times.
+     - Minor
+     - One bench subcircuit (``benches/howland_case.spice``), instantiated once per case, shared with
+       ``hamp_step``. ``inbuf_ac`` and ``rbk_ac`` write their case once too.
+     - Bench ``hamp_ac``, whose twelve earlier cases keep their figures
+   * - D5
+     - The first repair proposed for D1, P1 held closed while EN is low, parks B's top plate on N. N holds
+       no charge after the ramp, so VO needs VREF * (2 + Cp/C) and sits at the rail.
+     - Serious
+     - No switched plate parks on N or ELEC while EN is low, as in D1.
+     - Bench ``channel`` and ``channel_lr``, rows ``en_park_low`` and ``en_park_high`` with their ``_lr``
+       twins
+   * - D6
+     - In a park with every arm still, N floats and its leakage moves VO at I/200 fF. Past about 260 fC
+       of leaked charge the excess reaches ELEC in the first periods after EN.
+     - Minor
+     - A and B keep switching whenever CLK runs. With CLK stopped the idle time is bounded by the leakage
+       onto N.
+     - Bench ``n_leak`` (``leak_n_fa``, ``idle_s``) at ``ff_hot``

@@ -18,7 +18,7 @@ from pathlib import Path
 from spicedata import MeasurementError, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
-RAMP = 2e-6
+RAMP = 0.5e-6
 STRIDE = 256e-6
 STROBE = 1e-6
 STROBE_DELAY = 0.1e-6
@@ -43,15 +43,18 @@ class Range:
     clock_hz: float
     range_high: bool
     settle_periods: int
+    step_periods: int
     measure_periods: int
     options: str
 
 
 # A picoampere range needs tighter current and charge tolerances; at 1 uA they only slow the run. The
-# loop leaves one disturbed period after a new input, so the low range settles for two.
-HIGH = Range("high", 10e6, True, 10, 5, "method=gear reltol=1e-4")
-LOW = Range("low", 500.0, False, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
-LOW100 = Range("low100", 100.0, False, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+# loop leaves one disturbed period after a new input, so the low range settles for two. In the high
+# range a new input settles in four periods, but a 0.6 V step of the electrode's far end still moved the
+# current by 1.6 nA after five, so a point that keeps its input settles for ten.
+HIGH = Range("high", 10e6, True, 5, 10, 5, "method=gear reltol=1e-4")
+LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
 
 
 def environment():
@@ -111,14 +114,14 @@ def schedule(inputs, band):
     """Times of every point. A new input steps DAC at the point's start and is strobed in 0.1 us later,
     and SAMPLE repeats every 256 us; a repeated input keeps the running strobes. The window measures
     whole clock periods after the settling periods, counted from the end of the strobe (for the first
-    point, from EN) or from the start of a point that keeps its input."""
+    point, from EN), or after the step periods from the start of a point that keeps its input."""
     period = 1.0 / band.clock_hz
     points = []
     start = RAMP
     for index, volts in enumerate(inputs):
         strobed = index == 0 or volts != inputs[index - 1]
         ready = start + (EN_DELAY if strobed else 0.0)
-        begin = ready + band.settle_periods * period
+        begin = ready + (band.settle_periods if strobed else band.step_periods) * period
         stop = begin + band.measure_periods * period
         points.append({"input": volts, "start": start, "stop": stop, "window": (begin, stop), "strobed": strobed})
         start = stop

@@ -55,7 +55,7 @@ def test_low_range_strobes_every_256_us():
 def test_repeated_input_keeps_the_strobe_grid():
     points, period = sim.schedule([0.5, 0.5], sim.HIGH)
     assert points[0]["strobed"] and not points[1]["strobed"]
-    assert points[1]["window"][0] - points[1]["start"] == pytest.approx(sim.HIGH.settle_periods * period)
+    assert points[1]["window"][0] - points[1]["start"] == pytest.approx(sim.HIGH.step_periods * period)
     text = sim.deck("* header", "cells.spice", [0.5, 0.5], sim.HIGH, 3.3, 1.2, ce_offsets=[-0.5, 0.1])
     sample = next(line for line in text.splitlines() if line.startswith("Vsample"))
     assert len(sample.split("(")[1].rstrip(")").split()) == 2 + 8
