@@ -36,10 +36,19 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, the channel on every core and each drawn block on three, so the
+# blocks fill the channel's tail. Each log is printed whole once all have ended.
 signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "---- signoff run $$config ----"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); cores=3; \
+		if [ $$name = gs_channel ]; then cores=8; fi; \
+		signoff run $$config -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "---- signoff run $$config ----"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status

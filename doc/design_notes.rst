@@ -109,3 +109,36 @@ drift of the paths read as a 20 % overshoot.
 ``nol_gap`` drives gs_nol alone. Its first version started from a static operating point, which failed in
 gmin and source stepping because the synchronizer's latches have no unique DC state. The bench now ramps
 both supplies over 100 ns from zero and starts with ``uic``, as the channel decks do.
+
+12. Drawn quad: untrimmed gain past the typical limit
+-----------------------------------------------------
+
+With the first drawn quad in the channel, bench ``channel`` at tt read an untrimmed gain error of
++5.49 %, past the +-5 % of row ``function_tt`` (``signoff sim signoff/gs_channel.toml channel --corner tt``
+with gs_hamp, gs_scquad and gs_nol extracted). Each arm's top-plate wiring added about 8.8 fF to its
+switched capacitance (212.1 fF extracted against 203.3 fF on the schematic, bench ``scquad_arms``). The
+switched units were reduced from 8.11 to 7.93 um square, which brings each arm with its wiring to 203.5 fF,
+equal to its bridge, and the same bench then read +1.21 %.
+
+13. Loop map: a false epsilon from the AC reading of the drawn arms
+-------------------------------------------------------------------
+
+On the extracted quad ``loop_dt`` printed epsilon of -1.32 % at tt, past the 1.25 % budget, while the
+charge per period of bench ``scquad_arms`` gave 0.03 % and ``hr_rout`` read 400 MOhm, which needs an
+epsilon near 0.13 %. The AC reading takes a switched capacitance as the capacitance of N or ELEC with
+the arm's switch closed less that with every switch open. With the switch open, the top plate's coupling
+to that node still counts, so the difference loses it, and the drawn arms couple differently. The loop
+map keeps the AC reading, which is the capacitance that N and ELEC present, and prints its figures as
+``cap_ac_a_ff`` to ``cap_ac_d_ff`` and ``epsilon_ac_pct``. Epsilon is judged by ``scquad_arms``.
+
+14. Enable: both switches of an arm on while EN falls
+-----------------------------------------------------
+
+A review of the EN-low park found that EN falling 4.5 to 5.5 ns after a CLK fall, or 3.0 to 4.5 ns after a
+CLK rise, turned the parked switch of arm C or D on while the other switch of the arm was still on. The
+gap delay of each line hid a line that had just turned on from the other line for the length of the delay.
+The last inverter of every gap delay became a NOR with the line's undelayed off detect, so a line that
+turns on blocks the other at once and the delay only stretches the release. ``nol_gap`` now drops EN twelve
+times, 2 to 7 ns after each CLK edge, and prints the highest drive of both switches of a pair at once:
+1.35 V before the change and 0.01 V after it, on the schematic at tt (ngspice runs of the bench deck with
+the PDK's tt models, outside signoff).

@@ -51,9 +51,11 @@ A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pyte
      - Serious
      - Epsilon is budgeted at 1.25 %, with two 100 fF units an arm in a common-centroid array, and the
        amplifier crosses over at 30 MHz at feedback 0.3.
-     - Bench ``hr_rout`` with 20 mismatch samples. Bench ``loop_dt`` prints each arm's switched capacitance
-       with its parasitics (``cap_a_ff`` to ``cap_d_ff``) and ``epsilon_pct``. The extracted arms of a
-       drawn quad wait for its layout.
+     - Bench ``hr_rout`` with 20 mismatch samples on the extracted quad. Bench ``scquad_arms`` of
+       ``signoff/gs_scquad.toml`` takes each arm's switched charge per period with its top-plate wiring
+       (``c_arm_a_ff`` to ``c_arm_d_ff``) and holds ``epsilon_pct`` to 1.25 % (row ``scquad_epsilon``).
+       Bench ``loop_dt`` prints its AC reading of the arms (``cap_ac_a_ff`` to ``cap_ac_d_ff``,
+       ``epsilon_ac_pct``) and the settling residue.
    * - S5
      - HOLD sits near 0 V after the supply ramp, so a running clock drives -3 uA and pulls ELEC out of
        compliance.
@@ -205,3 +207,64 @@ another configuration.
      - A and B keep switching whenever CLK runs. With CLK stopped the idle time is bounded by the leakage
        onto N.
      - Bench ``n_leak`` (``leak_n_fa``, ``idle_s``) at ``ff_hot``
+
+4. Findings of the review of the EN-low park
+--------------------------------------------
+
+The repair of D1 differs from the plan in one state. With EN low and CLK stopped, the plan parks A on
+VREF and B on VO, while the circuit as built leaves A and B in the phase of CLK's level. The repair was
+therefore reviewed once more by a reviewer with no part in it, who worked cases by hand and simulated
+held-out decks on the schematic at tt. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - While EN is low, N carries the 200 fF plate of A or B and ELEC carries none, so ELEC has 137 fF
+       less than N. With only 30 GOhm on ELEC and CLK at 500 Hz, VO ran to the rails and ELEC left the
+       compliance.
+     - Minor
+     - The datasheet gives the least ELEC capacitance of the parked state apart from that of the running
+       state. The electrode's double layer covers both.
+     - ``doc/datasheet.rst`` section 3.3, from ``elec_net_load_ff`` of bench ``loop_dt``. No bench runs
+       the parked quad with a purely resistive load.
+   * - V2
+     - With CLK stopped through the supply ramp, VO sat at VDDA, and the first CLK periods then moved
+       -0.33 pC into ELEC with EN low. VO settled after two periods at 10 MHz.
+     - Minor
+     - The datasheet asks for two running CLK periods before EN and gives the charge of a CLK restart.
+     - ``doc/datasheet.rst`` section 3. No bench of the project stops CLK through the ramp.
+   * - V3
+     - EN falling 4.5 to 5.5 ns after a CLK fall (arm C) or 3.0 to 4.5 ns after a CLK rise (arm D) turned
+       the parked switch on while the other switch of the arm was still on, by 36 to 66 ps at the
+       half-supply crossings. The gap delay hid a line that had just turned on from the other line.
+     - Minor
+     - The last stage of each gap delay is a NOR of the delayed and the undelayed off detect, so a line
+       that turns on blocks the other at once and the delay only stretches the release.
+     - Bench ``nol_gap`` in ``signoff/gs_nol.toml``, row ``en_fall_overlap``. EN falls 2 to 7 ns after
+       each CLK edge; the schematic before the fix read 1.35 V and after it 0.01 V at tt.
+   * - V4
+     - The stopped-clock leakage onto N was taken with ELEC at VREF only. With ELEC at VREF - 0.3 V it is
+       1.06 pA at ff, 3.6 V and 70 C, which halves the idle time to 0.25 s.
+     - Minor
+     - ``n_leak`` sweeps ELEC over the compliance with VO at 2 ELEC - VREF and CLK stopped at both levels,
+       and prints the worst.
+     - Bench ``n_leak`` at ``ff_hot``
+   * - V5
+     - gs_nol drew 31.4 uA at 10 MHz and 3.3 V against its 30 uA budget.
+     - Minor
+     - The budget is 35 uA with the interlock of V3. The channel's power row keeps its margin.
+     - Bench ``power`` at tt
+
+The reviewer found sound: EN rising at any point of the CLK period (the first P1 of C and D is always
+full), EN falling outside the V3 windows, the absence of any path from VIN or VO to N or ELEC across arms,
+VO's shift from leakage with CLK running (10 to 53 mV, the same before and after EN), and the
+synchronizer, which clears from EN alone. Not checked by the review: the V3 windows at the ff corners,
+the 100 Hz range, a 500 Hz restart after a stopped clock, charge injection differences between the line
+pairs, mismatch and the extracted layout.

@@ -157,10 +157,12 @@ def figures(amplifier, caps):
             result[f"pole_{label}_{name}"] = float(abs(loop_dt.poles(loop)[0]))
         result[f"amp_gain_db_{bias}"] = 20 * math.log10(dc_gain)
         result[f"amp_pole2_mhz_{bias}"] = pole_2 / 1e6
+    # The AC reading of a switched capacitance loses its top plate's coupling to the node where it is read,
+    # which differs between the drawn arms, so its epsilon is printed apart from that of bench scquad_arms.
     for arm in "abcd":
-        result[f"cap_{arm}_ff"] = switched[arm] * 1e15
+        result[f"cap_ac_{arm}_ff"] = switched[arm] * 1e15
         result[f"bridge_{arm}_ff"] = bridge[arm] * 1e15
-    result["epsilon_pct"] = epsilon_pct(switched)
+    result["epsilon_ac_pct"] = epsilon_pct(switched)
     result["parasitic_n_ff"] = parasitic_n * 1e15
     result["parasitic_elec_ff"] = parasitic_elec * 1e15
     result["elec_net_load_ff"] = (parasitic_elec - parasitic_n) * 1e15

@@ -3,7 +3,8 @@
 crestrangepump is a galvanostatic stimulation channel, hard IP for an electrochemical sensor-array chip on
 IHP SG13G2 with sg13_hv devices at 3.3 V. It forces a bipolar electrode current from 10 pA to 1 uA through a
 Howland current pump whose four resistors are 200 fF switched capacitors, each bridged by an equal
-capacitor, so the loop settles in one clock period. The high range clocks the quad at 1 to 10 MHz
+capacitor, so the loop settles in one clock period. The Howland amplifier, the capacitor quad and the
+non-overlap generator are drawn, and every channel bench simulates their extracted layout. The high range clocks the quad at 1 to 10 MHz
 (+-0.5 V gives +-1 uA at 10 MHz), the low range at 500 Hz (+-100 mV gives +-10 pA).
 
 ```
@@ -67,16 +68,20 @@ mismatch samples at tt only. A single run of the same commit with nominal device
 
 ## Use
 
-Two commands do all the work. The first runs the whole channel at the typical corner, the second runs what
-CI runs (the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/`).
+Two commands do all the set-up and checking. The first runs the whole channel at the typical corner, the
+second runs what CI runs: the unit tests of the measurement scripts, the layout of the drawn blocks, then
+`signoff run` on every configuration in `signoff/`.
 
 ```
 make sim
 make test
 ```
 
-`.ci/run` installs the packages that these need (make, patch, pytest, numpy, scipy) and then calls
-`make test`.
+`.ci/run` installs the packages that these need (make, patch, pytest, numpy, scipy, and KLayout's Python
+module where the machine's `$PYTHON_EXE` lacks it) and then calls `make test`. Three more targets are not
+part of CI: `make layout` writes `build/gds/CELL.gds` for each script in `layout/`, `make pictures` draws
+the layout pictures in `doc/`, and `make crossings` runs each block's shortest bench at the crossing
+corners (`signoff/crossings/crossings.toml`, recorded in `doc/crossings.rst`).
 
 ## Tools
 
@@ -84,7 +89,9 @@ make test
 |---|---|
 | `signoff` | The project's sign-off command, installed on the machine. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | Every simulation, through `signoff` |
-| IHP SG13G2 PDK in `$PDK_ROOT` | Devices sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd and the standard cell sg13g2_buf_4 |
+| KLayout 0.30 with its Python module | Layout scripts, DRC through `signoff`, layout pictures |
+| Magic, netgen | Extraction and LVS, through `signoff` |
+| IHP SG13G2 PDK in `$PDK_ROOT` | Devices sg13_hv_nmos, sg13_hv_pmos, cap_cmim and the standard cell sg13g2_buf_4, PCells of SG13_dev |
 | Python 3 with numpy and scipy, pytest | Trim, loop-map and phase-margin scripts and their tests |
 
 ## Repository
@@ -95,6 +102,7 @@ make test
 | `benches/` | ngspice decks, the electrode and the bench surroundings of the channel |
 | `scripts/` | Trim, current, loop-map and phase-margin commands, tested in `tests/` |
 | `model/` | Discrete-time map of the bridged loop |
-| `signoff/` | Configuration, the copied limits, `pending` |
-| `doc/` | Datasheet, design notes, design review |
+| `layout/` | One klayout.db script for each drawn block |
+| `signoff/` | Configurations of the channel and of each drawn block, the copied limits, `pending`, the crossing runs |
+| `doc/` | Datasheet, design notes, design review, crossing record, layout pictures |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
