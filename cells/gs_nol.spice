@@ -109,10 +109,10 @@ XMN39     d1a       busy1     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u     $ 
 XMP39     d1a       busy1     VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u     $ twice the NMOS width, balanced edges
 XMN40     d1b       d1a       VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
 XMP40     d1b       d1a       VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u
-XMN41     free1d    d1b       VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u    $ NOR with busy, so a line that turns on blocks the other at once
+XMN41     free1d    d1b       VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u    $ NOR with the line's own command, which blocks the other at once
 XMP41     free1d    d1b       free1d_x  VDDA  sg13_hv_pmos w=2u    l=0.4u     $ series pair, twice the width
-XMN45     free1d    busy1     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
-XMP45     free1d_x  busy1     VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
+XMN45     free1d     y1        VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
+XMP45     free1d_x   y1        VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
 
 * gap delay, phase 2 off to phase 1 on
 XMN42     d2a       busy2     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
@@ -121,8 +121,8 @@ XMN43     d2b       d2a       VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
 XMP43     d2b       d2a       VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u
 XMN44     free2d    d2b       VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
 XMP44     free2d    d2b       free2d_x  VDDA  sg13_hv_pmos w=2u    l=0.4u
-XMN46     free2d    busy2     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
-XMP46     free2d_x  busy2     VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
+XMN46     free2d     y2        VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
+XMP46     free2d_x   y2        VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
 
 * ===================================================================================================
 * arm C, parked on VIN in PC1 while not running
@@ -157,8 +157,8 @@ XMNpc1t2  dpc1b     dpc1a     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
 XMPpc1t2  dpc1b     dpc1a     VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u
 XMNpc1t3  freepc1d  dpc1b     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
 XMPpc1t3  freepc1d  dpc1b     freepc1d_x VDDA  sg13_hv_pmos w=2u    l=0.4u
-XMNpc1t4  freepc1d  busypc1   VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
-XMPpc1t4  freepc1d_x busypc1   VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
+XMNpc1t4  freepc1d   ypc1      VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
+XMPpc1t4  freepc1d_x ypc1      VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
 
 * pc2 gate
 XMNpc2g1  xpc2b     ckb       xpc2b_n1  VSSA  sg13_hv_nmos w=1.5u  l=0.45u    $ three in series, triple width
@@ -187,8 +187,8 @@ XMNpc2t2  dpc2b     dpc2a     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
 XMPpc2t2  dpc2b     dpc2a     VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u
 XMNpc2t3  freepc2d  dpc2b     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
 XMPpc2t3  freepc2d  dpc2b     freepc2d_x VDDA  sg13_hv_pmos w=2u    l=0.4u
-XMNpc2t4  freepc2d  busypc2   VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
-XMPpc2t4  freepc2d_x busypc2   VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
+XMNpc2t4  freepc2d   ypc2      VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
+XMPpc2t4  freepc2d_x ypc2      VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
 
 * ===================================================================================================
 * arm D, parked on VO in PD2 while not running
@@ -221,8 +221,8 @@ XMNpd1t2  dpd1b     dpd1a     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
 XMPpd1t2  dpd1b     dpd1a     VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u
 XMNpd1t3  freepd1d  dpd1b     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
 XMPpd1t3  freepd1d  dpd1b     freepd1d_x VDDA  sg13_hv_pmos w=2u    l=0.4u
-XMNpd1t4  freepd1d  busypd1   VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
-XMPpd1t4  freepd1d_x busypd1   VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
+XMNpd1t4  freepd1d   ypd1      VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
+XMPpd1t4  freepd1d_x ypd1      VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
 
 * pd2 gate
 XMNpd2r1  req_pd2   ck        req_pd2_x VSSA  sg13_hv_nmos w=1u    l=0.45u    $ req_pd2 = NAND(ck, run), held on while not running
@@ -253,6 +253,6 @@ XMNpd2t2  dpd2b     dpd2a     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=2.8u
 XMPpd2t2  dpd2b     dpd2a     VDDA      VDDA  sg13_hv_pmos w=1u    l=2.8u
 XMNpd2t3  freepd2d  dpd2b     VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
 XMPpd2t3  freepd2d  dpd2b     freepd2d_x VDDA  sg13_hv_pmos w=2u    l=0.4u
-XMNpd2t4  freepd2d  busypd2   VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
-XMPpd2t4  freepd2d_x busypd2   VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
+XMNpd2t4  freepd2d   ypd2      VSSA      VSSA  sg13_hv_nmos w=0.5u  l=0.45u
+XMPpd2t4  freepd2d_x ypd2      VDDA      VDDA  sg13_hv_pmos w=2u    l=0.4u
 .ends gs_nol

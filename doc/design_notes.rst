@@ -137,8 +137,14 @@ map keeps the AC reading, which is the capacitance that N and ELEC present, and 
 A review of the EN-low park found that EN falling 4.5 to 5.5 ns after a CLK fall, or 3.0 to 4.5 ns after a
 CLK rise, turned the parked switch of arm C or D on while the other switch of the arm was still on. The
 gap delay of each line hid a line that had just turned on from the other line for the length of the delay.
-The last inverter of every gap delay became a NOR with the line's undelayed off detect, so a line that
-turns on blocks the other at once and the delay only stretches the release. ``nol_gap`` now drops EN twelve
-times, 2 to 7 ns after each CLK edge, and prints the highest drive of both switches of a pair at once:
-1.35 V before the change and 0.01 V after it, on the schematic at tt (ngspice runs of the bench deck with
-the PDK's tt models, outside signoff).
+``nol_gap`` now drops EN twelve times, 2 to 7 ns after each CLK edge, and prints the highest drive of both
+switches of a pair at once (``overlap_v``), which read 1.35 V on the schematic at tt.
+
+The first repair made the last inverter of every gap delay a NOR with the line's off detect. It read
+0.01 V at tt, but 1.07 V at the crossing of slow transistors with fast passives (``make crossings``): EN
+falling 3 ns after a CLK rise cut PD1 short before its line crossed the detect threshold, so the detect
+never saw it and PD2 turned on under the runt. The NOR now takes the line's own command (the predriver
+output) in place of the off detect, so a line that is told to turn on blocks the other before it moves.
+The same bench then read 0.13 V at tt and 0.15 V at that crossing on the schematic (ngspice runs of the
+bench deck with the PDK's models, outside signoff), and 0.11 V at most over tt, ss_cold and ff_hot on
+the extracted layout (``signoff sim signoff/gs_nol.toml nol_gap``).

@@ -245,10 +245,11 @@ held-out decks on the schematic at tt. The table lists the findings.
        the parked switch on while the other switch of the arm was still on, by 36 to 66 ps at the
        half-supply crossings. The gap delay hid a line that had just turned on from the other line.
      - Minor
-     - The last stage of each gap delay is a NOR of the delayed and the undelayed off detect, so a line
-       that turns on blocks the other at once and the delay only stretches the release.
-     - Bench ``nol_gap`` in ``signoff/gs_nol.toml``, row ``en_fall_overlap``. EN falls 2 to 7 ns after
-       each CLK edge; the schematic before the fix read 1.35 V and after it 0.01 V at tt.
+     - The last stage of each gap delay is a NOR of the delayed off detect and the line's own command (the
+       predriver output), so a line that is told to turn on blocks the other at once, even when EN cuts
+       it short, and the delay only stretches the release.
+     - Bench ``nol_gap`` in ``signoff/gs_nol.toml``, row ``en_fall_overlap``, and in the crossing runs.
+       EN falls 2 to 7 ns after each CLK edge.
    * - V4
      - The stopped-clock leakage onto N was taken with ELEC at VREF only. With ELEC at VREF - 0.3 V it is
        1.06 pA at ff, 3.6 V and 70 C, which halves the idle time to 0.25 s.

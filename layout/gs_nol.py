@@ -41,7 +41,7 @@ TRACKS = [
         "clk_hv en_hv",
     ],
     [
-        "ckb y1 y2",
+        "ckb",
         "ck x2_n1 y1b y2b",
         "busy1 P2",
         "d1a d1b busy2 x1_n1 x2b",
@@ -53,9 +53,11 @@ TRACKS = [
         "P1B",
         "P2B",
         "free1d_x free2d_x",
+        "y1",
+        "y2",
     ],
     [
-        "run ypc1 ypc2",
+        "run",
         "ckb xpc2b_n2 ypc1b ypc2b",
         "busypc1 PC2",
         "dpc1a dpc1b busypc2 req_pc1_x xpc1b",
@@ -67,9 +69,11 @@ TRACKS = [
         "PC1B",
         "PC2B",
         "freepc1d_x freepc2d_x",
+        "ypc1",
+        "ypc2",
     ],
     [
-        "run xpd2b_n1 ypd1 ypd2",
+        "run xpd2b_n1",
         "ck xpd2b ypd2b",
         "busypd1 PD2",
         "dpd1a dpd1b busypd2 xpd1b_n1 req_pd2_x ypd1b",
@@ -81,6 +85,8 @@ TRACKS = [
         "PD1B",
         "PD2B",
         "freepd1d_x freepd2d_x",
+        "ypd1",
+        "ypd2",
     ],
 ]
 
