@@ -184,15 +184,19 @@ another configuration.
    * - D3
      - CI took 29.4 minutes with schematics only, and the extracted core lengthens every run.
      - Minor
-     - The high range settles five periods after each input where it settled ten. Bench ``loop_dt``
-       shows four, and the currents of ``hr_linearity`` at tt moved by at most 0.05 nA.
+     - A strobed input settles five periods where it settled ten (``loop_dt`` shows four, and the nine
+       currents of ``hr_linearity`` at tt moved by at most 0.05 nA). A step of the electrode's far end
+       keeps ten, because five left 1.6 nA. The trim decks ramp the supplies in 0.5 us where they took
+       2 us. The drawn blocks' configurations run beside the channel's, on three cores each.
      - Time of ``.ci/run`` on a clean clone, recorded in ``README.md``
    * - D4
      - ``benches/hamp_ac.spice`` pasted one 30-line case twelve times.
      - Minor
      - One bench subcircuit (``benches/howland_case.spice``), instantiated once per case, shared with
        ``hamp_step``. ``inbuf_ac`` and ``rbk_ac`` write their case once too.
-     - Bench ``hamp_ac``, whose twelve earlier cases keep their figures
+     - Bench ``hamp_ac``. With the cells of commit 4d23521 the pasted deck and the one with the case
+       subcircuit gave the same twelve margins to 0.01 deg at tt (ngspice runs of both decks with the
+       PDK's tt models, outside signoff).
    * - D5
      - The first repair proposed for D1, P1 held closed while EN is low, parks B's top plate on N. N holds
        no charge after the ramp, so VO needs VREF * (2 + Cp/C) and sits at the rail.

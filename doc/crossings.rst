@@ -1,0 +1,200 @@
+.. ---------------------------------------------------------------------------------------------------
+.. crossings.rst   Block benches at the crossing corners
+.. ---------------------------------------------------------------------------------------------------
+
+Crossing runs of the blocks
+===========================
+
+1. Corners
+----------
+
+Each block's shortest bench was run once on the schematic at the crossings that the supply and
+temperature ranges allow, outside CI. The configuration is ``signoff/crossings/crossings.toml`` and the
+command is ``make crossings``. Its rows hold each block to its budget. The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 10 10 10
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - VDDA (V)
+     - Temp (C)
+     - VDDD (V)
+   * - slow_cold
+     - ss
+     - wcs
+     - 3.0
+     - 0
+     - 1.08
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 3.0
+     - 70
+     - 1.08
+   * - slow_mos_fast_rc
+     - ss
+     - bcs
+     - 3.3
+     - 27
+     - 1.2
+   * - fast_mos_slow_rc
+     - ff
+     - wcs
+     - 3.3
+     - 27
+     - 1.2
+
+2. Results
+----------
+
+The table gives every row at every corner. All rows except those of ``nol_gap`` come from ``make
+crossings`` on commit d6468a8. That run missed ``nol_overlap`` at slow_mos_fast_rc with 1.07 V, which led
+to the interlock change of design note 14. The ``nol_gap`` rows below come from ``signoff sim
+signoff/crossings/crossings.toml nol_gap`` on commit eaeffc6, which carries that change. No other bench
+of the table simulates gs_nol. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 14 14 14
+
+   * - Row (bench)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+     - Block
+   * - hold_droop (hold), mV
+     - at most 1
+     - 0.0013
+     - 0.031
+     - 0.0003
+     - 0.012
+     - gs_hold
+   * - inbuf_pm (inbuf_ac), deg
+     - at least 60
+     - 71.3
+     - 72.2
+     - 70.4
+     - 75.0
+     - gs_inbuf
+   * - hamp_pm (hamp_ac), deg
+     - at least 60
+     - 73.8
+     - 73.2
+     - 73.2
+     - 74.2
+     - gs_hamp
+   * - hamp_a0 (hamp_dc), dB
+     - at least 80
+     - 99.6
+     - 96.1
+     - 99.1
+     - 98.1
+     - gs_hamp
+   * - hamp_floor (hamp_dc), dB
+     - at least 80
+     - 98.3
+     - 95.2
+     - 98.1
+     - 97.3
+     - gs_hamp
+   * - quad_epsilon (scquad_arms), %
+     - at most 1.25
+     - 0.017
+     - 0
+     - 0.025
+     - 0.004
+     - gs_scquad
+   * - quad_switch (tgate_ron), kOhm
+     - at most 12.5
+     - 8.59
+     - 5.86
+     - 7.14
+     - 4.42
+     - gs_scquad
+   * - nol_gap_min (nol_gap), ns
+     - at least 2
+     - 3.13
+     - 3.36
+     - 3.06
+     - 2.68
+     - gs_nol
+   * - nol_gap_max (nol_gap), ns
+     - at most 5
+     - 3.16
+     - 3.39
+     - 3.09
+     - 2.71
+     - gs_nol
+   * - nol_edge (nol_gap), ns
+     - at most 1
+     - 0.22
+     - 0.19
+     - 0.22
+     - 0.16
+     - gs_nol
+   * - nol_overlap (nol_gap), V
+     - at most 0.3
+     - 0.134
+     - 0.098
+     - 0.155
+     - 0.116
+     - gs_nol
+   * - guard_pm (guard_ac), deg
+     - at least 60
+     - 86.8
+     - 87.0
+     - 86.9
+     - 86.7
+     - gs_guard
+   * - rbk_pm (rbk_ac), deg
+     - at least 60
+     - 66.9
+     - 63.2
+     - 64.0
+     - 67.5
+     - gs_rbk
+   * - bias_outputs (bias_dc), %
+     - at most 5
+     - 0.88
+     - 0.78
+     - 0.36
+     - 1.39
+     - gs_bias
+
+The same run printed the overshoot of each buffer's 50 mV step beside its phase margin. The table lists
+it, in %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+   * - inbuf_ac
+     - 0.012
+     - 0.032
+     - 0.030
+     - 0.022
+   * - guard_ac
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rbk_ac
+     - 1.37
+     - 4.41
+     - 3.64
+     - 0.98
+
+The input floor of gs_hamp (review finding M8) holds: with the input at VREF - 0.3 V (1.2 V at a 3.0 V
+supply) the open-loop gain stays above 95 dB at every crossing. gs_scquad's epsilon is near zero here
+because the schematic has no top-plate wiring. Its drawn arms are judged in ``signoff/gs_scquad.toml``.
+The crossings do not cover mismatch or the extracted layout.
