@@ -116,27 +116,28 @@ charge. The table gives the figures.
      - Value
      - Source
    * - Charge into ELEC per volt of HOLD step, EN low
-     - %STROBE%
-     - %STROBE_SRC%
+     - 202.8 fF/V at tt (183.0 to 223.5 over the corners)
+     - Extracted core, bench ``channel`` (``strobe_plus_ff``, ``strobe_minus_ff``), CI run of eaeffc6
    * - Charge out of ELEC at the first CLK periods after a power-up with CLK stopped (tt, 3.3 V)
      - 0.33 pC
-     - Schematic, review case of section 3 of the design review
+     - Schematic, review case V2 of ``doc/design_review.rst``
    * - Leakage onto N with CLK stopped, worst over ELEC within VREF +-0.3 V (ff, 3.6 V, 70 C)
-     - %LEAK%
-     - %LEAK_SRC%
+     - 0.49 pA
+     - Extracted quad and amplifier, bench ``n_leak``, ``signoff sim signoff/gs_channel.toml n_leak``
    * - Stopped-clock time before 260 fC has leaked onto N (ff, 3.6 V, 70 C)
-     - %IDLE%
-     - %LEAK_SRC%
+     - 0.53 s
+     - Extracted quad and amplifier, bench ``n_leak``, ``signoff sim signoff/gs_channel.toml n_leak``
 
 3.3 Electrode load
 ~~~~~~~~~~~~~~~~~~
 
 ELEC must carry more capacitance than N. With a purely resistive load the bridged quad shows the
 difference as its load capacitance, and a negative difference is unstable. While the channel runs, the
-switched plates of C and D visit ELEC as those of A and B visit N, and %ELEC_RUN%. While EN is low, N
-still carries the 200 fF plate of A or B and ELEC carries none, so the electrode must add at least
-%ELEC_PARK% of its own. The double layer of any electrode in use (100 pF in the Randles cell of the
-benches) covers both.
+switched plates of C and D visit ELEC as those of A and B visit N, and ELEC carries 62 fF more than N at
+every corner (``elec_net_load_ff`` of bench ``loop_dt`` on the extracted core, CI run of eaeffc6). While
+EN is low, N still carries the switched plate of A or B and ELEC carries none, so the electrode must add
+at least 160 fF of its own (the 222 fF plate at ss_cold less those 62 fF). The double layer of any
+electrode in use (100 pF in the Randles cell of the benches) covers both.
 
 4. Error budget
 ---------------
@@ -198,7 +199,7 @@ scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_ch
 their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
-the CI run named in ``README.md``.
+the CI run of eaeffc6 named in ``README.md``.
 
 .. list-table::
    :header-rows: 1
@@ -208,18 +209,18 @@ the CI run named in ``README.md``.
      - Area (um2)
      - Matching and own row
    * - gs_hamp
-     - %AREA_HAMP%
+     - 7651
      - Input pair in an ABBA row with dummies, mirrors and cascodes interdigitated with dummies, output
        devices on the outer edge. Row ``hamp_a0``, open-loop gain at least 80 dB.
    * - gs_scquad
-     - %AREA_QUAD%
+     - 15080
      - Sixteen units in a 4 x 4 common-centroid array inside a ring of twenty dummies. The block is four
        congruent arm tiles, each a quarter turn of the next, so the top-plate routes are alike, and
        every position class holds one corner, two edge and one inner unit of each arm. The switched
        units are 7.93 um square, because each arm's top-plate wiring adds about 8.8 fF. Row
        ``scquad_epsilon``, ratio error of the arms with their wiring at most 1.25 %.
    * - gs_nol
-     - %AREA_NOL%
+     - 4502
      - Four row pairs (level shifters and synchronizer, then arms A and B, C and D with one column order),
        so the three line pairs match. Rows on the gaps (2 to 5 ns), the edges (below 1 ns) and the
        overlap of a pair while EN falls.

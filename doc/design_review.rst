@@ -37,8 +37,9 @@ A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pyte
      - Serious
      - Probes sit at the amplifier output pin before the net fans out. The guard drives 20 pF to VSSA and
        5 pF to an ELEC that sits behind the electrode.
-     - Benches ``hamp_ac`` and ``guard_ac``. The transient step whose overshoot confirms each margin is not
-       built yet and is listed in ``signoff/pending``.
+     - Benches ``hamp_ac`` and ``guard_ac``. The overshoot of a step stands beside each margin: rows
+       ``step_inbuf``, ``step_guard`` and ``step_rbk`` in the AC benches, and ``step_hamp`` (bench
+       ``hamp_step``) for the Howland loop.
    * - S3
      - Rout printed with its sign fails a well-matched sample, and a zero current step divides by zero.
      - Serious
@@ -110,7 +111,8 @@ A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pyte
      - The NMOS pair of gs_hamp keeps 50 to 100 mV above its input floor at ELEC = 1.2 V, ss, 0 C.
      - Minor
      - Risk kept, with a single-device tail.
-     - The crossing runs are not made yet and are listed in ``signoff/pending``.
+     - Crossing runs (``make crossings``, ``doc/crossings.rst``), row ``hamp_floor``: above 95 dB of open-loop
+       gain at every crossing.
 
 2. Findings of the second review
 --------------------------------
@@ -188,7 +190,8 @@ another configuration.
        currents of ``hr_linearity`` at tt moved by at most 0.05 nA). A step of the electrode's far end
        keeps ten, because five left 1.6 nA. The trim decks ramp the supplies in 0.5 us where they took
        2 us. The drawn blocks' configurations run beside the channel's, on three cores each.
-     - Time of ``.ci/run`` on a clean clone, recorded in ``README.md``
+     - Time of ``.ci/run`` on a clean clone, recorded in ``README.md``: 62 minutes, over the 30-minute aim,
+       and listed in ``signoff/pending`` as ``ci_time``
    * - D4
      - ``benches/hamp_ac.spice`` pasted one 30-line case twelve times.
      - Minor
@@ -210,7 +213,7 @@ another configuration.
      - Minor
      - A and B keep switching whenever CLK runs. With CLK stopped the idle time is bounded by the leakage
        onto N.
-     - Bench ``n_leak`` (``leak_n_fa``, ``idle_s``) at ``ff_hot``
+     - Bench ``n_leak`` (``leak_n_fa``, ``idle_s``) and row ``n_idle``, worst at ``ff_hot``
 
 4. Findings of the review of the EN-low park
 --------------------------------------------
@@ -260,7 +263,8 @@ held-out decks on the schematic at tt. The table lists the findings.
      - Minor
      - ``n_leak`` sweeps ELEC over the compliance with VO at 2 ELEC - VREF and CLK stopped at both levels,
        and prints the worst.
-     - Bench ``n_leak`` at ``ff_hot``
+     - Bench ``n_leak`` and row ``n_idle``. On the extracted quad the worst is 0.49 pA and 0.53 s at
+       ``ff_hot``, because the drawn switches carry less junction area than the schematic's defaults.
    * - V5
      - gs_nol drew 31.4 uA at 10 MHz and 3.3 V against its 30 uA budget.
      - Minor

@@ -25,46 +25,82 @@ non-overlap generator are drawn, and every channel bench simulates their extract
 
 ## Results
 
-The table lists every locked row of `signoff/gs_channel.limits.toml` with the figure measured at each
-corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C). Where a row runs at 0 and
-70 C, or over mismatch samples, the worst value at that corner is given. Every figure comes from the
-schematic netlists, and all of them come from `.ci/run` on a clean clone of commit 8cf7e41
-(`signoff run signoff/gs_channel.toml`, verdict SIGNOFF OPEN, spec check 1542 s on 8 cores). A second
-`.ci/run` on a clean clone of commit 723dd49 printed the same figures (spec check 1606 s). A dash marks a
-corner at which the row does not run. The rows marked "not built" stand in `signoff/pending`.
+The table lists every locked row of `signoff/gs_channel.limits.toml` and the project's own rows, with the
+figure measured at each corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C). Where
+a row runs at 0 and 70 C, or over mismatch samples, the worst value at that corner is given. The figures
+come from `.ci/run` on a clean clone of commit eaeffc6 (HOME empty, `../shared` beside it), which took
+3724 s (62 minutes) on 8 cores and exited 0. That is over the 30-minute aim, and `signoff/pending` says
+why under `ci_time`. `signoff run signoff/gs_channel.toml` ended SIGNOFF OPEN with
+25 of 31 spec items passed, the six open ones being the model and controller rows of `signoff/pending`,
+and the planted fault caught. `gs_hamp`, `gs_scquad` and `gs_nol` each ended SIGNOFF PASS. Only SIGNOFF
+PASS is a sign-off.
+
+In "Source", "extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted
+layout (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row
+does not run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| hr_error | `hr_trim.error_pct` | <= 2 % | 0.050 | 0.081 | 0.085 | schematic |
-| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.177 | 0.192 | 0.117 | schematic |
-| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.078 | 0.110 | schematic |
-| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 126 (worst of 20 mismatch samples) | - | - | schematic |
+| hr_error | `hr_trim.error_pct` | <= 2 % | 0.095 | 0.121 | 0.082 | extracted core |
+| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.135 | 0.163 | 0.078 | extracted core |
+| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.103 | 0.120 | extracted core |
+| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 109 (worst of 20 mismatch samples, greatest 3750) | - | - | extracted core |
 | hold_droop | `hold.droop_mv` | <= 1 mV | 0.005 | 0.0027 | 0.074 | schematic |
 | readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.042 | 0.030 | 0.108 | schematic |
-| power | `power.power_mw` | <= 3.3 mW | 2.52 | - | - | schematic |
-| fa500 (stretch) | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | schematic |
-| loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.036 | 0.032 | 0.041 | schematic |
-| loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.036 | 0.032 | 0.041 | schematic |
-| loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 4 | 4 | 4 | schematic |
-| loop_settle_lo | `loop_dt.settle_lo` | <= 10 periods | 4 | 4 | 4 | schematic |
-| function_tt | `channel.gain_err_pct` | >= -5 and <= 5 % | 2.03 | - | - | schematic |
-| function | `channel.gain_err_pct` | >= -15 and <= 15 % | 2.03 | 11.5 | -7.63 | schematic |
+| power | `power.power_mw` | <= 3.3 mW | 2.65 | - | - | extracted core |
+| fa500 (stretch) | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | extracted core |
+| loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.0033 | 0.0014 | 0.0087 | extracted core |
+| loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.0033 | 0.0014 | 0.0087 | extracted core |
+| loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 3 | 3 | 3 | extracted core |
+| loop_settle_lo | `loop_dt.settle_lo` | <= 10 periods | 3 | 3 | 3 | extracted core |
+| function_tt | `channel.gain_err_pct` | >= -5 and <= 5 % | 1.12 | - | - | extracted core |
+| function | `channel.gain_err_pct` | >= -15 and <= 15 % | 1.12 | 10.30 | -8.10 | extracted core |
 | pm_inbuf | `inbuf_ac.pm_deg` | >= 60 deg | 72.3 | 71.3 | 69.6 | schematic |
-| pm_hamp | `hamp_ac.pm_deg` | >= 60 deg | 73.4 | 73.5 | 73.2 | schematic |
-| pm_guard | `guard_ac.pm_deg` | >= 60 deg | 86.7 | 86.8 | 86.5 | schematic |
-| pm_rbk | `rbk_ac.pm_deg` | >= 60 deg | 65.6 | 66.8 | 63.7 | schematic |
+| pm_hamp | `hamp_ac.pm_deg` | >= 60 deg | 71.8 | 71.9 | 71.6 | extracted core |
+| pm_guard | `guard_ac.pm_deg` | >= 60 deg | 86.7 | 86.8 | 86.6 | schematic |
+| pm_rbk | `rbk_ac.pm_deg` | >= 60 deg | 65.6 | 66.9 | 63.7 | schematic |
 | model_agreement | `model.gain_err_pct` | <= 3 % | not built | not built | not built | - |
 | ctrl_bench | `ctrl_tb.failures` | <= 0 | not built | - | - | - |
 | ctrl_reset | `ctrl_reset.unknown_outputs` | <= 0 | not built | - | - | - |
 | ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | not built | - | - | - |
 | ctrl_hold | `ctrl_flow.hold_slack_ns` | >= 0 ns | not built | - | - | - |
 | ctrl_route | `ctrl_flow.route_violations` | <= 0 | not built | - | - | - |
+| en_park_low, en_park_high | `channel.vo_pre_min_v`, `vo_pre_max_v` | 0.4 to 2.6 V | 1.651 to 1.667 | 1.502 to 1.520 | 1.800 to 1.815 | extracted core |
+| en_rail | `channel.rail_ns` | <= 10 ns | 0 | 0 | 0 | extracted core |
+| en_first | `channel.first_err_pct` | <= 5 % | 0.173 | 0.144 | 0.136 | extracted core |
+| en_park_low_lr, en_park_high_lr | `channel_lr.vo_pre_min_v`, `vo_pre_max_v` | 0.4 to 2.6 V | 1.648 to 1.738 | 1.498 to 1.552 | 1.798 to 1.869 | extracted core |
+| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 2.37 | 12.01 | 8.35 | extracted core |
+| bias_outputs | `bias_dc.dev_pct` | <= 5 % | 0.88 | 0.88 | 2.08 | schematic |
+
+The drawn blocks' own configurations gave the figures below in the same run, on the extracted layout.
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `gs_hamp` (7651 um2) | `hamp_dc.a0_db` | >= 80 dB | 98.8 | 99.6 | 95.9 |
+| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.034 | 0.013 | 0.044 |
+| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.373 (worst; least 0.003) | - | - |
+| `gs_nol` (4502 um2) | `nol_gap.gap_min_ns` | >= 2 ns | 3.58 | 4.00 | 3.43 |
+| `gs_nol` | `nol_gap.gap_max_ns` | <= 5 ns | 3.66 | 4.11 | 3.51 |
+| `gs_nol` | `nol_gap.edge_ns` | <= 1 ns | 0.27 | 0.33 | 0.24 |
+| `gs_nol` | `nol_gap.overlap_v` | <= 0.3 V | 0.111 | 0.110 | 0.111 |
 
 At tt the low-range rows (`lr_error`, `fa500`) read 0 by construction. The trim and the measurement use
 the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `at_trim_conditions = 1`.
-The same run printed the half differences behind them, 10.25 pA and 517 fA. `hr_rout` runs its 20
-mismatch samples at tt only. A single run of the same commit with nominal devices at ff_hot
-(`signoff sim signoff/gs_channel.toml hr_rout --corner ff_hot --samples 0`) gave 596 MOhm.
+`hr_rout` runs its 20 mismatch samples at tt only.
+
+After that run the rows `step_inbuf`, `step_hamp`, `step_guard`, `step_rbk` (overshoot of a step, at most
+10 %) and `n_idle` (stopped-clock time, at least 0.2 s) were added, so that CI runs the
+step and leakage benches, which it skipped while they had no row. Their figures are in the table below:
+the buffers' overshoots from the same CI run, which printed them beside the phase margins, and those of
+`hamp_step` and `n_leak` from `signoff sim signoff/gs_channel.toml hamp_step n_leak` on the extracted core.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| step_inbuf | `inbuf_ac.overshoot_pct` | <= 10 % | 0.032 | 0.012 | 0.066 |
+| step_hamp | `hamp_step.overshoot_pct` | <= 10 % | 2.36 | 2.09 | 2.67 |
+| step_guard | `guard_ac.overshoot_pct` | <= 10 % | 0 | 0 | 0 |
+| step_rbk | `rbk_ac.overshoot_pct` | <= 10 % | 2.30 | 1.37 | 3.99 |
+| n_idle | `n_leak.idle_s` | >= 0.2 s | 8.0 | 10.4 | 0.53 |
 
 ## Use
 
