@@ -8,7 +8,7 @@ non-overlap generator are drawn, and every channel bench simulates their extract
 (+-0.5 V gives +-1 uA at 10 MHz), the low range at 500 Hz (+-100 mV gives +-10 pA).
 
 ```
-            SAMPLE                          P1 P1B P2 P2B  <- gs_nol <- CLK, EN (1.2 V logic)
+            SAMPLE                  P1..P2B, PC1..PC2B, PD1..PD2B  <- gs_nol <- CLK, EN (1.2 V logic)
               |                                   |
  DAC --[gs_hold]-- HOLD --[gs_inbuf x1]-- VIN --+ arm C +----------------+
    1.2 pF, T-switch   ^ BOOT = VIN              |       |                |
