@@ -220,8 +220,8 @@ another configuration.
 
 The repair of D1 differs from the plan in one state. With EN low and CLK stopped, the plan parks A on
 VREF and B on VO, while the circuit as built leaves A and B in the phase of CLK's level. The repair was
-therefore reviewed once more by a reviewer with no part in it, who worked cases by hand and simulated
-held-out decks on the schematic at tt. The table lists the findings.
+therefore reviewed once more, apart from its design: cases were worked by hand and held-out decks were
+simulated on the schematic at tt. The table lists the findings.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ held-out decks on the schematic at tt. The table lists the findings.
      - The budget is 35 uA with the interlock of V3. The channel's power row keeps its margin.
      - Bench ``power`` at tt
 
-The reviewer found sound: EN rising at any point of the CLK period (the first P1 of C and D is always
+The review found sound: EN rising at any point of the CLK period (the first P1 of C and D is always
 full), EN falling outside the V3 windows, the absence of any path from VIN or VO to N or ELEC across arms,
 VO's shift from leakage with CLK running (10 to 53 mV, the same before and after EN), and the
 synchronizer, which clears from EN alone. Not checked by the review: the V3 windows at the ff corners,
