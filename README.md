@@ -29,11 +29,18 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 figure measured at each corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C). Where
 a row runs at 0 and 70 C, or over mismatch samples, the worst value at that corner is given. The figures
 come from `.ci/run` on a clean clone of commit eaeffc6 (HOME empty, `../shared` beside it), which took
-3724 s (62 minutes) on 8 cores and exited 0. That is over the 30-minute aim, and `signoff/pending` says
-why under `ci_time`. `signoff run signoff/gs_channel.toml` ended SIGNOFF OPEN with
-25 of 31 spec items passed, the six open ones being the model and controller rows of `signoff/pending`,
-and the planted fault caught. `gs_hamp`, `gs_scquad` and `gs_nol` each ended SIGNOFF PASS. Only SIGNOFF
-PASS is a sign-off.
+3724 s (62 minutes) on 8 cores and exited 0. In it `signoff run signoff/gs_channel.toml` ended SIGNOFF
+OPEN with 25 of 31 spec items passed, the six open ones being the model and controller rows of
+`signoff/pending`, and the planted fault caught. `gs_hamp`, `gs_scquad` and `gs_nol` each ended SIGNOFF
+PASS. Only SIGNOFF PASS is a sign-off.
+
+A second `.ci/run` on a clean clone of commit bc9558a, which adds the step and leakage rows below, took
+4253 s (71 minutes) and exited 2. `gs_hamp`, `gs_scquad` and `gs_nol` ended SIGNOFF PASS again, the
+planted fault was caught, and each of its 101 figures shared with the first run was equal to it, but `gs_channel` ended
+SIGNOFF FAIL: `hr_linearity` at tt and ss_cold ran past the bench's default time-out of 30 minutes, so
+`hr_nonlin` had no value at those corners. Commit 0aa0e28 gives `hr_linearity` 60 minutes and `hr_trim`
+and `hr_rout` 45. A full `.ci/run` of that commit has not been made. Both runs are over the 30-minute aim,
+and `signoff/pending` says why under `ci_time`.
 
 In "Source", "extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted
 layout (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row
@@ -91,8 +98,9 @@ the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `a
 After that run the rows `step_inbuf`, `step_hamp`, `step_guard`, `step_rbk` (overshoot of a step, at most
 10 %) and `n_idle` (stopped-clock time, at least 0.2 s) were added, so that CI runs the
 step and leakage benches, which it skipped while they had no row. Their figures are in the table below:
-the buffers' overshoots from the same CI run, which printed them beside the phase margins, and those of
+the buffers' overshoots from the first CI run, which printed them beside the phase margins, and those of
 `hamp_step` and `n_leak` from `signoff sim signoff/gs_channel.toml hamp_step n_leak` on the extracted core.
+The second CI run printed the same figures for these rows and met them.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
