@@ -37,6 +37,7 @@ sweeps: layout
 	$(PYTHON) scripts/sweeps.py
 	$(PYTHON) scripts/model_sweep.py $(MODEL_PARAMS) transfer doc/records/transfer_model.csv
 	$(PYTHON) scripts/model_sweep.py $(MODEL_PARAMS) clock doc/records/clock_model.csv
+	$(PYTHON) scripts/curve_records.py --params $(MODEL_PARAMS) first_periods model_temp_supply
 	$(PYTHON) scripts/plot_curves.py
 
 # what CI runs

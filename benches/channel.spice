@@ -33,7 +33,7 @@ Actl     [d_master d_rst_n d_request] [d_clk d_range d_sample d_en] ctl
 Actl_out [d_clk d_range d_sample d_en] [clk_cmd range_cmd sample_cmd en_cmd] ctl_out
 .model ctl_out dac_bridge(out_low=0 out_high={vddd} out_undef=0)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(elec) v(vref) i(vam) v(vdda) v(xch.vo) v(xch.hold) v(sample) v(en) v(clk) v(xch.pd1)
 .tran 1n 14u uic
 
@@ -41,6 +41,8 @@ Actl_out [d_clk d_range d_sample d_en] [clk_cmd range_cmd sample_cmd en_cmd] ctl
 * d_cosim loads the simulation only when the analysis starts, so it is built here, in the run folder.
 * A missing or broken build makes ngspice wait for Icarus until the run times out.
 shell iverilog -g2012 -o ctrl_channel $ROOT/benches/ctrl_channel.sv $ROOT/rtl/gs_ctrl.sv
+* ngspice drops trtol to 1 for XSPICE devices; 7 is the step control of the other channel benches
+set xtrtol=7
 run
 let elec_dev = abs(v(elec) - v(vref))
 let i_abs = abs(i(vam))

@@ -15,14 +15,14 @@ Vam      elec_dut elec 0
 Edac     dac_src  dac_offset vdda 0 0.5
 Vdac     dac_offset 0 0.5
 
-* one strobe, then EN and the clock
+* one strobe, then the clock two periods ahead of EN
 Vsample  sample_cmd 0 pwl(0 0 2.5u 0 2.501u {vddd} 3.5u {vddd} 3.501u 0)
 Ven      en_cmd     0 pwl(0 0 4u 0 4.001u {vddd})
-Vclk     clk_cmd    0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+Vclk     clk_cmd    0 pulse(0 {vddd} 3.8u 1n 1n 49n 100n)
 Vrange   range_cmd  0 pwl(0 0 2u {vddd})
 
 .ic v(xel.dl)=0.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(vdda) v(vddd) i(vdda) i(vddd) i(vam)
 .tran 1n 6u uic
 

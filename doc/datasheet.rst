@@ -644,17 +644,31 @@ The curves below are drawn by ``scripts/plot_curves.py`` from the records in ``d
    * - Hold droop over 256 us against temperature, tt at 3.3 V and ff at 3.6 V
      - ``hold`` of ``signoff/sweeps/sweeps.toml`` at 0 to 70 C
      - Schematic
+   * - Charge in each of the first 12 CLK periods after EN over the mean of periods 20 to 29, +-0.5 V at 10 MHz, tt
+     - ``first_periods`` of ``signoff/sweeps/sweeps.toml``, and ``model/first_tb.sv`` with the same sequence and the tt parameters of bench ``model``
+     - Extracted core and model
+   * - Model gain error against 2 uS and I0 at 0 V over 0, 27 and 70 C at 3.3 V and over 3.0, 3.3 and 3.6 V at 27 C, tt
+     - ``model_point`` of ``signoff/sweeps/sweeps.toml`` with ``--at``, which takes the parameters from block runs at each point
+     - Model
 
 The model's current is proportional to f(CLK) within 0.1 %, because its only clock terms are G and the
 packet length. The output resistance between neighbouring points of the V(ELEC) curve lies between 125
 and 911 MOhm, and the current rises slightly as ELEC moves above VREF. The droop stays below 0.08 mV at
-every temperature, against the 1 mV limit. Curves of the first periods after EN and of the model over
-temperature and supply are not drawn yet.
+every temperature, against the 1 mV limit.
+
+The first period after EN carries 0.13 % less charge than a settled period at +0.5 V and 0.5 % less at
+-0.5 V, and from the second period on every period lies within 0.03 % of it. The model has no
+first-period error. Its untrimmed gain error lies between +1.72 % and +1.83 % and its I0 between -1.80
+and -2.44 nA over 0 to 70 C and 3.0 to 3.6 V, following the arm capacitance and the input buffer's
+offset. The first-period record was taken with the commands of the PWL decks (EN a quarter period after
+a CLK rise), not under gs_ctrl.
 
 .. image:: curve_transfer.png
 .. image:: curve_clock.png
 .. image:: curve_rout_elec.png
 .. image:: curve_hold_droop.png
+.. image:: curve_first_periods.png
+.. image:: curve_model_temp_supply.png
 
 8. Real-number model
 --------------------
@@ -703,9 +717,12 @@ values that bench ``model`` took from the block runs at tt in the CI run of 5d15
 
 Bench ``model`` of ``signoff/gs_channel.toml`` takes every parameter from block runs at its corner, never
 from the channel run that it is compared with, writes them to ``model_params.json`` in its run folder,
-and prints them. It then runs the transistor channel under gs_ctrl through d_cosim, and the model under
-the same gs_ctrl in Icarus with the same sequence, and prints the difference of the untrimmed high-range
-transfer gain (row ``model_agreement``, at most 3 %, section 6). To use the model at another corner,
+and prints them. It then runs the transistor channel at +0.5 V and at -0.5 V, each from its own
+power-up with one strobe, EN, ten periods to settle and a window of twenty (the sequence of the trim
+benches), and the model in Icarus with the same sequence (``model/sweep_tb.sv``). It prints the
+difference of the untrimmed high-range transfer gain (row ``model_agreement``, at most 3 %, section 6).
+The controller's sequence runs with the model in ``ctrl_tb`` and with the transistors in bench
+``channel``. To use the model at another corner,
 take the parameters that this bench prints there. The model does not show settling within a period,
 charge injection per edge, noise, or the limits of the compliance.
 

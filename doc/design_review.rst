@@ -85,7 +85,8 @@ A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pyte
      - The model's Rout term had the wrong sign.
      - Minor
      - I = G * dV + I0 - (V(ELEC) - VREF) / Rout.
-     - The model is not built yet and is listed in ``signoff/pending``.
+     - ``model/gs_channel.sv``, test ``test_model_current_falls_as_elec_rises`` in
+       ``tests/test_model_bench.py``
    * - M4
      - The droop could count the pedestal, and default reltol on a floating node is 2 mV.
      - Minor

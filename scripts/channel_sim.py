@@ -52,9 +52,12 @@ class Range:
 # loop leaves one disturbed period after a new input, so the low range settles for two. In the high
 # range a new input settles in four periods, but a 0.6 V step of the electrode's far end still moved the
 # current by 1.6 nA after five, so a point that keeps its input settles for ten.
-HIGH = Range("high", 10e6, True, 5, 10, 5, "method=gear reltol=1e-4")
+# In the high range KLU gives the figures of the default solver to five digits, about 15 % sooner. In
+# the low range it took more than twice as long, so that range keeps the default.
+HIGH = Range("high", 10e6, True, 5, 10, 5, "method=gear reltol=1e-4 klu")
 LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
 LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+CLOCK_LEAD = 2
 
 
 def environment():
@@ -128,6 +131,11 @@ def schedule(inputs, band):
     return points, period
 
 
+def clock_start(enable, period, lead=CLOCK_LEAD):
+    """Start of CLK: the whole period that lies lead periods before EN, or 0 when EN comes sooner."""
+    return max(0, math.floor(enable / period + 1e-6) - lead) * period
+
+
 def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0, title="channel point run"):
     """A transient deck of the channel that prints current_K and elec_K for each input K.
 
@@ -153,6 +161,9 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
             sample += [(strobe, 0.0), (strobe + edge, vddd), (strobe + STROBE, vddd), (strobe + STROBE + edge, 0.0)]
             strobe += STRIDE
     enable = RAMP + EN_DELAY
+    # With EN low the quad is parked and CLK only toggles gs_nol's input stage, so CLK starts two periods
+    # before EN. The windows read the same current to six digits, and a high-range run is a third shorter.
+    clock = clock_start(enable, period)
 
     lines = [f"* {title}", header, f'.include "{netlist}"',
              f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
@@ -166,7 +177,7 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              "Edac     dac_src  dac_offset vdda 0 0.5", f"Vdac     dac_offset 0 pwl({_pwl(dac)})",
              f"Vsample  sample_cmd 0 pwl({_pwl(sample)})",
              f"Ven      en_cmd     0 pwl(0 0 {enable:.9g} 0 {enable + edge:.9g} {vddd})",
-             f"Vclk     clk_cmd    0 pulse(0 {vddd} 0 {edge} {edge} {period / 2 - edge:.9g} {period:.9g})",
+             f"Vclk     clk_cmd    0 pulse(0 {vddd} {clock:.9g} {edge} {edge} {period / 2 - edge:.9g} {period:.9g})",
              f"Vrange   range_cmd  0 pwl(0 0 {RAMP:.9g} {vddd if band.range_high else 0})", "",
              # The double layer keeps its charge through the ramp, so both of its nodes get an .ic. It
              # starts high by exp(t/(Rct*Cdl)) because it discharges through Rct until EN rises.
@@ -188,26 +199,76 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
     return "\n".join(lines)
 
 
-def run(name, text, folder):
-    """Runs one deck in folder; returns its log, or raises SimulationError on any ngspice error."""
+def _start(name, text, folder):
     folder = Path(folder)
     path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    found = _ERROR.findall(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}); see {log}")
-    return done.stdout
+    with open(folder / f"{name}.log", "w") as out, open(folder / f"{name}.err", "w") as err:
+        return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=err, text=True)
 
 
-def measure(name, inputs, band, header, netlist, folder, vdd, vddd, **options):
-    """Runs the deck and returns (currents, elec voltages), one of each per input."""
-    text = run(name, deck(header, netlist, inputs, band, vdd, vddd, **options), folder)
-    names = [f"current_{index}" for index in range(len(inputs))] + [f"elec_{index}" for index in range(len(inputs))]
+def _finish(name, process, folder):
+    """Waits for a run; returns its output, or raises SimulationError on any ngspice error."""
+    folder = Path(folder)
+    log, err = folder / f"{name}.log", folder / f"{name}.err"
+    code = process.wait()
+    stdout = log.read_text()
+    stderr = err.read_text()
+    log.write_text(stdout + stderr)
+    err.unlink()
+    if code != 0 or _ERROR.findall(stdout + stderr):
+        raise SimulationError(f"{name}: ngspice failed (exit {code}); see {log}")
+    return stdout
+
+
+def run(name, text, folder):
+    """Runs one deck in folder; returns its log, or raises SimulationError on any ngspice error."""
+    return _finish(name, _start(name, text, folder), folder)
+
+
+def run_together(decks, folder, at_once=3):
+    """Runs (name, text) decks, at_once of them at a time, one ngspice process each, and returns their
+    outputs in order. Every run is waited for before the first failure is raised."""
+    outputs, failures = [], []
+    for first in range(0, len(decks), at_once):
+        started = [(name, _start(name, text, folder)) for name, text in decks[first:first + at_once]]
+        for name, process in started:
+            try:
+                outputs.append(_finish(name, process, folder))
+            except SimulationError as error:
+                failures.append(error)
+    if failures:
+        raise failures[0]
+    return outputs
+
+
+def _read_point(name, text, count):
+    names = [f"current_{index}" for index in range(count)] + [f"elec_{index}" for index in range(count)]
     try:
         values = read_values(text, names)
     except MeasurementError as error:
         raise SimulationError(f"{name}: {error}") from None
-    return values[:len(inputs)], values[len(inputs):]
+    return values[:count], values[count:]
+
+
+def measure(name, inputs, band, header, netlist, folder, vdd, vddd, split=False, **options):
+    """Runs the deck and returns (currents, elec voltages), one of each per input. With split, each input
+    gets its own run from power-up, a few at once, and elec_ic may be a list with one value per input."""
+    if not split or len(inputs) < 2:
+        text = run(name, deck(header, netlist, inputs, band, vdd, vddd, **options), folder)
+        return _read_point(name, text, len(inputs))
+
+    offsets = options.pop("ce_offsets", None) or [0.0] * len(inputs)
+    charges = options.pop("elec_ic", 0.0)
+    charges = charges if isinstance(charges, (list, tuple)) else [charges] * len(inputs)
+    if len(offsets) != len(inputs) or len(charges) != len(inputs):
+        raise SimulationError(f"{name}: {len(inputs)} inputs, {len(offsets)} offsets, {len(charges)} initial values")
+    decks = [(f"{name}_{index}", deck(header, netlist, [volts], band, vdd, vddd, ce_offsets=[offsets[index]],
+                                      elec_ic=charges[index], **options))
+             for index, volts in enumerate(inputs)]
+    currents, elec = [], []
+    for (deck_name, _), text in zip(decks, run_together(decks, folder)):
+        (current,), (voltage,) = _read_point(deck_name, text, 1)
+        currents.append(current)
+        elec.append(voltage)
+    return currents, elec

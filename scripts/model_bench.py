@@ -3,8 +3,8 @@
 # model_bench.py   Real-number model against the transistor channel
 # -----------------------------------------------------------------------------------------------------
 """The model bench: the model's parameters from block runs at the corner, a transistor run of the
-channel under gs_ctrl through d_cosim, the model under the same gs_ctrl in Icarus, and the error of the
-model's untrimmed high-range gain. Prints its figures, or nothing and exits 1."""
+channel for each sign, the model in Icarus with the same sequence, and the error of the model's
+untrimmed high-range gain. Prints its figures, or nothing and exits 1."""
 
 import json
 import math
@@ -20,8 +20,6 @@ from spicedata import MeasurementError, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MODEL_SOURCES = ["model/bench_tb.sv", "model/gs_channel.sv", "model/gs_electrode.sv", "rtl/gs_ctrl.sv"]
-COSIM_SOURCES = ["benches/ctrl_cosim.sv", "rtl/gs_ctrl.sv"]
 PARAMETER_FILE = "model_params.json"
 
 STEP = 0.5
@@ -31,47 +29,21 @@ CLOCK_HZ = 10e6
 # -----------------------------------------------------------------------------------------------------
 # sequence
 # -----------------------------------------------------------------------------------------------------
-# gs_ctrl strobes channel 0 for 1 us right after reset and again one frame later, and raises EN about
-# 0.3 us after the first strobe. Both windows are 20 whole periods, the first 1.6 us after EN and the
-# second 0.5 us after the second strobe, when the loop has long settled.
-FRAME_CYCLES = 160
-MASTER_PERIOD = 50e-9
-RAMP = 0.5e-6
-RESET = 0.6e-6
-PERIODS = 20
-SCHEDULE = {"reset": RESET, "step": RESET + 6.5e-6, "plus": RESET + 3.0e-6, "minus": RESET + 9.6e-6,
-            "window": PERIODS / CLOCK_HZ, "stop": RESET + 11.65e-6}
-# analog events against the windows: latest strobe end and EN, earliest second strobe, margins in s
-SEQUENCE_MARGIN = 0.3e-6
-# CLK rises counted for its period, both inside the run
-CLK_RISES = (20, 100)
-
-
-def check_sequence(events, schedule=SCHEDULE, margin=SEQUENCE_MARGIN):
-    """Raises MeasurementError unless the strobes and EN of a run leave both windows settled: EN up
-    before the plus window and never down, the DAC step and the second strobe after it, and the minus
-    window after the second strobe."""
-    plus_end = schedule["plus"] + schedule["window"]
-    minus_end = schedule["minus"] + schedule["window"]
-    rules = [("first strobe ends before EN", events["strobe1_end"] < events["en_rise"]),
-             ("EN rises before the plus window", events["en_rise"] + margin < schedule["plus"]),
-             ("the DAC steps after the plus window", plus_end + margin < schedule["step"]),
-             ("the second strobe starts after the DAC step", schedule["step"] + margin < events["strobe2_start"]),
-             ("the second strobe ends before the minus window", events["strobe2_end"] + margin < schedule["minus"]),
-             ("the minus window ends in the run", minus_end < schedule["stop"]),
-             ("EN stays high", events["en_low_after_rise"] == 0)]
-    broken = [name for name, kept in rules if not kept]
-    if broken:
-        raise MeasurementError(f"sequence: not so that {'; '.join(broken)}")
+# Each sign runs from power-up as the trim benches run it: SAMPLE for 1 us, EN 0.1 us later, ten periods
+# to settle and a window of twenty. The model runs the same sequence in model/sweep_tb.sv.
+SETTLE_PERIODS = 10
+WINDOW_PERIODS = 20
+BAND = sim.Range("model", CLOCK_HZ, True, SETTLE_PERIODS, SETTLE_PERIODS, WINDOW_PERIODS, sim.HIGH.options)
 
 
 def transfer_gain(q_plus, q_minus, window, step=STEP):
-    """(I+ - I-) / 2 / step from the charges over two windows of the same length (S)."""
+    """(I+ - I-) / 2 / step from the charges over two windows of the same length (S), or from the
+    currents with a window of 1."""
     if window <= 0:
         raise MeasurementError("window is not positive")
     gain = (q_plus - q_minus) / 2 / window / step
     if not math.isfinite(gain) or gain <= 0:
-        raise MeasurementError(f"transfer gain {gain:g} S is not positive: charges {q_plus:g} and {q_minus:g} C")
+        raise MeasurementError(f"transfer gain {gain:g} S is not positive: {q_plus:g} and {q_minus:g}")
     return gain
 
 
@@ -214,7 +186,7 @@ def block_parameters(setting):
 
 
 # -----------------------------------------------------------------------------------------------------
-# transistor run under gs_ctrl
+# transistor and model runs
 # -----------------------------------------------------------------------------------------------------
 
 def _compile(sources, output, defines=(), parameters=()):
@@ -224,78 +196,11 @@ def _compile(sources, output, defines=(), parameters=()):
         raise sim.SimulationError(f"iverilog failed (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:400]}")
 
 
-def channel_deck(header, netlist, vdd, vddd, cosim, schedule=SCHEDULE):
-    edge = 1e-9
-    half = vddd / 2
-    plus, minus, window, stop = schedule["plus"], schedule["minus"], schedule["window"], schedule["stop"]
-    dac = [(0, STEP), (schedule["step"], STEP), (schedule["step"] + edge, -STEP)]
-    lines = ["* model bench: channel under gs_ctrl through d_cosim", header, f'.include "{netlist}"',
-             f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
-             f'.include "{ROOT}/benches/electrode.spice"', f'.include "{ROOT}/cells/gs_channel.spice"',
-             f'.include "{ROOT}/benches/channel_env.spice"', "",
-             f"Vdda     vdda     0 pwl(0 0 {RAMP:.9g} {vdd})",
-             f"Vddd     vddd     0 pwl(0 0 {RAMP:.9g} {vddd})",
-             f"Vddd_ctl vddd_ctl 0 pwl(0 0 {RAMP:.9g} {vddd})",
-             "Ece      ce_ref   0 vdda 0 0.5",
-             "Vam      elec_dut elec 0",
-             "Edac     dac_src  dac_offset vdda 0 0.5", f"Vdac     dac_offset 0 pwl({sim._pwl(dac)})", "",
-             # gs_ctrl runs in Icarus; its outputs land on the command nodes of channel_env.spice
-             f"Vmaster  master 0 pulse(0 1 0 {edge} {edge} {MASTER_PERIOD / 2 - edge:.9g} {MASTER_PERIOD:.9g})",
-             f"Vrst_n   rst_n  0 pwl(0 0 {schedule['reset']:.9g} 0 {schedule['reset'] + edge:.9g} 1)",
-             "Actl_in  [master rst_n] [d_master d_rst_n] ctl_in",
-             ".model ctl_in adc_bridge(in_low=0.5 in_high=0.5)",
-             "Actl     [d_master d_rst_n] [d_clk d_range d_sample d_en] ctl",
-             f'.model ctl d_cosim(simulation="ivlng" sim_args=["{cosim}"])',
-             "Actl_out [d_clk d_range d_sample d_en] [clk_cmd range_cmd sample_cmd en_cmd] ctl_out",
-             f".model ctl_out dac_bridge(out_low=0 out_high={vddd} out_undef=0)", "",
-             ".options method=gear reltol=1e-4",
-             ".save v(elec) i(vam) v(sample) v(en) v(clk) v(xch.hold)",
-             f".tran 1n {stop:.9g} 0 1n uic", "", ".control", "run",
-             f"meas tran q_plus integ i(vam) from={plus:.9g} to={plus + window:.9g}",
-             f"meas tran q_minus integ i(vam) from={minus:.9g} to={minus + window:.9g}",
-             f"meas tran hold_plus avg v(xch.hold) from={plus:.9g} to={plus + window:.9g}",
-             f"meas tran hold_minus avg v(xch.hold) from={minus:.9g} to={minus + window:.9g}",
-             f"meas tran elec_plus avg v(elec) from={plus:.9g} to={plus + window:.9g}",
-             f"meas tran elec_minus avg v(elec) from={minus:.9g} to={minus + window:.9g}",
-             f"meas tran strobe1_end when v(sample)={half:.6g} fall=1",
-             f"meas tran en_rise when v(en)={half:.6g} rise=1",
-             f"meas tran strobe2_start when v(sample)={half:.6g} rise=2",
-             f"meas tran strobe2_end when v(sample)={half:.6g} fall=2",
-             f"meas tran clk_first when v(clk)={half:.6g} rise={CLK_RISES[0]}",
-             f"meas tran clk_last when v(clk)={half:.6g} rise={CLK_RISES[1]}",
-             f"meas tran en_min min v(en) from={plus:.9g} to={stop:.9g}",
-             f"let clk_period_ns = (clk_last - clk_first) / {CLK_RISES[1] - CLK_RISES[0]} * 1e9"]
-    for name in ("q_plus", "q_minus", "hold_plus", "hold_minus", "elec_plus", "elec_minus", "strobe1_end", "en_rise",
-                 "strobe2_start", "strobe2_end", "en_min", "clk_period_ns"):
-        lines.append(f'echo "{name} = $&{name}"')
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-TRANSISTOR_NAMES = ["q_plus", "q_minus", "hold_plus", "hold_minus", "elec_plus", "elec_minus", "strobe1_end",
-                    "en_rise", "strobe2_start", "strobe2_end", "en_min", "clk_period_ns"]
-
-
 def transistor_run(setting):
-    folder = Path(setting["folder"])
-    cosim = folder / "ctrl_cosim"
-    _compile(COSIM_SOURCES, cosim, parameters=[f"-Pctrl_cosim.FRAME_CYCLES={FRAME_CYCLES}"])
-    deck = channel_deck(setting["header"], setting["netlist"], setting["vdd"], setting["vddd"], cosim)
-    text = sim.run("channel", deck, folder)
-    values = dict(zip(TRANSISTOR_NAMES, read_values(text, TRANSISTOR_NAMES)))
-    values["en_low_after_rise"] = int(values["en_min"] < setting["vddd"] / 2)
-    if abs(values["clk_period_ns"] - 1e9 / CLOCK_HZ) > 1:
-        raise MeasurementError(f"CLK period of {values['clk_period_ns']:g} ns is not the 10 MHz of N = 1")
-    check_sequence(values)
-    return values
-
-
-# -----------------------------------------------------------------------------------------------------
-# model run under gs_ctrl
-# -----------------------------------------------------------------------------------------------------
-
-MODEL_NAMES = ["q_plus", "q_minus", "hold_plus", "hold_minus", "strobe1_end_ns", "en_rise_ns", "strobe2_start_ns",
-               "strobe2_end_ns", "strobes", "en_falls"]
+    """Currents (A) and mean V(ELEC) of +STEP and -STEP, each from its own power-up, both runs at once."""
+    currents, elec = sim.measure("channel", [STEP, -STEP], BAND, setting["header"], setting["netlist"],
+                                 setting["folder"], setting["vdd"], setting["vddd"], split=True)
+    return {"i_plus": currents[0], "i_minus": currents[1], "elec_plus": elec[0], "elec_minus": elec[1]}
 
 
 def model_defines(parameters):
@@ -311,21 +216,15 @@ def run_vvp(path, folder, arguments=()):
     return done.stdout
 
 
-def model_run(parameters, folder, vdd, schedule=SCHEDULE):
-    folder = Path(folder)
-    binary = folder / "model_bench"
-    sequence = {"FRAME_CYCLES": FRAME_CYCLES, "VDD": vdd, "RESET_NS": schedule["reset"] * 1e9,
-                "STEP_NS": schedule["step"] * 1e9, "PLUS_NS": schedule["plus"] * 1e9,
-                "MINUS_NS": schedule["minus"] * 1e9, "WINDOW_NS": schedule["window"] * 1e9,
-                "STOP_NS": schedule["stop"] * 1e9}
-    options = [f"-Pbench_tb.{name}={value:.12g}" for name, value in sequence.items()]
-    _compile(MODEL_SOURCES, binary, defines=[model_defines(parameters)], parameters=options)
-    values = dict(zip(MODEL_NAMES, read_values(run_vvp(binary, folder), MODEL_NAMES)))
-    events = {"strobe1_end": values["strobe1_end_ns"] * 1e-9, "en_rise": values["en_rise_ns"] * 1e-9,
-              "strobe2_start": values["strobe2_start_ns"] * 1e-9, "strobe2_end": values["strobe2_end_ns"] * 1e-9,
-              "en_low_after_rise": values["en_falls"]}
-    check_sequence(events, schedule)
-    return values
+def model_run(parameters, folder, vdd):
+    """Currents (A), HOLD and mean V(ELEC) of the model at +STEP and -STEP, sequence as transistor_run."""
+    import model_sweep
+
+    rows = model_sweep.sweep(parameters, [(STEP, CLOCK_HZ), (-STEP, CLOCK_HZ)], folder, vdd,
+                             settle=SETTLE_PERIODS, periods=WINDOW_PERIODS)
+    plus, minus = rows
+    return {"i_plus": plus["current_a"], "i_minus": minus["current_a"], "hold_plus": plus["hold_v"],
+            "hold_minus": minus["hold_v"], "elec_plus": plus["elec_v"], "elec_minus": minus["elec_v"]}
 
 
 # -----------------------------------------------------------------------------------------------------
@@ -340,23 +239,18 @@ def compare(setting):
                                                      "parameters": parameters, "blocks": blocks}, indent=2) + "\n")
     transistor = transistor_run(setting)
     model = model_run(parameters, folder, setting["vdd"])
-    window = SCHEDULE["window"]
-    g_transistor = transfer_gain(transistor["q_plus"], transistor["q_minus"], window)
-    g_model = transfer_gain(model["q_plus"], model["q_minus"], window)
+    g_transistor = transfer_gain(transistor["i_plus"], transistor["i_minus"], 1.0)
+    g_model = transfer_gain(model["i_plus"], model["i_minus"], 1.0)
     error = gain_error_pct(g_model, g_transistor)
     nominal = CLOCK_HZ * 200e-15
     figures = {"gain_err_pct": abs(error), "gain_err_signed_pct": error,
                "gain_model_us": g_model * 1e6, "gain_transistor_us": g_transistor * 1e6,
                "gain_transistor_err_pct": (g_transistor / nominal - 1) * 100,
-               "i_plus_ua": transistor["q_plus"] / window * 1e6, "i_minus_ua": transistor["q_minus"] / window * 1e6,
-               "model_i_plus_ua": model["q_plus"] / window * 1e6, "model_i_minus_ua": model["q_minus"] / window * 1e6,
-               "hold_plus_v": transistor["hold_plus"], "hold_minus_v": transistor["hold_minus"],
+               "i_plus_ua": transistor["i_plus"] * 1e6, "i_minus_ua": transistor["i_minus"] * 1e6,
+               "model_i_plus_ua": model["i_plus"] * 1e6, "model_i_minus_ua": model["i_minus"] * 1e6,
                "model_hold_plus_v": model["hold_plus"], "model_hold_minus_v": model["hold_minus"],
                "elec_plus_v": transistor["elec_plus"], "elec_minus_v": transistor["elec_minus"],
-               "strobe1_end_us": transistor["strobe1_end"] * 1e6, "en_rise_us": transistor["en_rise"] * 1e6,
-               "strobe2_start_us": transistor["strobe2_start"] * 1e6, "strobe2_end_us": transistor["strobe2_end"] * 1e6,
-               "clk_period_ns": transistor["clk_period_ns"],
-               "model_strobe1_end_us": model["strobe1_end_ns"] * 1e-3, "model_en_rise_us": model["en_rise_ns"] * 1e-3}
+               "model_elec_plus_v": model["elec_plus"], "model_elec_minus_v": model["elec_minus"]}
     figures.update(parameter_figures(parameters))
     figures.update({f"block_{name}": value for name, value in blocks.items()})
     return figures

@@ -72,13 +72,15 @@ def parse_points(text, expected):
     return rows
 
 
-def sweep(parameters, points, folder, vdd=3.3, randles=True):
-    """Runs the model over (input, clock) points in folder and returns one row a point."""
+def sweep(parameters, points, folder, vdd=3.3, randles=True, settle=5, periods=10):
+    """Runs the model over (input, clock) points in folder and returns one row a point. Each point
+    settles for settle CLK periods after EN and is measured over periods."""
     folder = Path(folder)
     points_file = folder / "points.txt"
     points_file.write_text("".join(f"{volts:.12g} {clock:.12g}\n" for volts, clock in points))
     binary = folder / "model_sweep"
-    options = [f"-Psweep_tb.VDD={vdd:.12g}", f"-Psweep_tb.RANDLES={int(randles)}"]
+    options = [f"-Psweep_tb.VDD={vdd:.12g}", f"-Psweep_tb.RANDLES={int(randles)}",
+               f"-Psweep_tb.SETTLE={settle}", f"-Psweep_tb.PERIODS={periods}"]
     model_bench._compile(SWEEP_SOURCES, binary, defines=[model_bench.model_defines(parameters)], parameters=options)
     text = model_bench.run_vvp(binary, folder, [f"+points={points_file}"])
     return parse_points(text, len(points))

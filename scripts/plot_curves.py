@@ -121,7 +121,54 @@ def clock():
     save(fig, "clock")
 
 
-CURVES = {"clock": clock, "transfer": transfer, "rout_elec": rout_elec, "hold_droop": hold_droop}
+def first_periods():
+    rows = read("first_periods")
+    fig, axis = figure("Charge per CLK period after EN / mean of periods 20-29, 10 MHz, tt\n"
+                       "extracted core (bench first_periods) and model (first_tb.sv)")
+    styles = {("extracted_core", 0.5): ("o-", "tab:red"), ("extracted_core", -0.5): ("s-", "tab:blue"),
+              ("model", 0.5): ("--", "tab:red"), ("model", -0.5): (":", "tab:blue")}
+    for (source, sign), (style, colour) in styles.items():
+        where = lambda row, source=source, sign=sign: (row["source"] == source  # noqa: E731
+                                                       and float(row["input_v"]) == sign)
+        name = "extracted core" if source == "extracted_core" else "model"
+        axis.plot(column(rows, "period", where), column(rows, "fraction", where), style, color=colour,
+                  markersize=3, linewidth=1, label=f"{name}, {sign:+.1f} V")
+    axis.axhline(1.0, color="grey", linewidth=0.6)
+    axis.set_xlabel("CLK period after EN", fontsize=8)
+    axis.set_ylabel("charge / settled charge", fontsize=8)
+    axis.legend(fontsize=7)
+    save(fig, "first_periods")
+
+
+def model_temp_supply():
+    rows = read("model_temp_supply")
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
+    fig.suptitle("Model gain error (solid) and I0 (dashed), 10 MHz, tt, with parameters from the\n"
+                 "block runs of bench model_point at each point", fontsize=9)
+    currents = column(rows, "i0_na")
+    margin = 0.1 * (max(currents) - min(currents)) + 0.05
+    for axis, sweep, key, label in ((axes[0], "temp", "temp_c", "temperature (C), 3.3 V"),
+                                    (axes[1], "vdd", "vdd_v", "VDDA (V), 27 C")):
+        right = sweep == "vdd"
+        where = lambda row, sweep=sweep: row["sweep"] == sweep  # noqa: E731
+        axis.plot(column(rows, key, where), column(rows, "gain_err_pct", where), "o-", color="tab:red",
+                  markersize=3)
+        offsets = axis.twinx()
+        offsets.plot(column(rows, key, where), column(rows, "i0_na", where), "s--", color="tab:blue",
+                     markersize=3)
+        offsets.set_ylim(min(currents) - margin, max(currents) + margin)
+        axis.grid(True, linewidth=0.4)
+        axis.tick_params(labelsize=8)
+        offsets.tick_params(labelsize=8, labelright=right)
+        axis.set_xlabel(label, fontsize=8)
+        if right:
+            offsets.set_ylabel("I0 at 0 V (nA), dashed", fontsize=8)
+    axes[0].set_ylabel("gain error against 2 uS (%)", fontsize=8)
+    save(fig, "model_temp_supply")
+
+
+CURVES = {"clock": clock, "transfer": transfer, "rout_elec": rout_elec, "hold_droop": hold_droop,
+          "first_periods": first_periods, "model_temp_supply": model_temp_supply}
 
 
 def main(argv):

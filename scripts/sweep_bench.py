@@ -5,16 +5,31 @@
 """One command per record: sweep_bench.py RECORD. Prints every point as 'name = value', or nothing and
 exits 1 on any failure. Runs at the corner's own supply and temperature, untrimmed."""
 
+import json
+import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_sim as sim  # noqa: E402
+import model_bench  # noqa: E402
+import model_sweep  # noqa: E402
+from spicedata import MeasurementError, read_values  # noqa: E402
 
 FULL_SCALE = 1e-6
 RCT = 200e3
 TRANSFER_POINTS = 9
 ELEC_POINTS = 7
+
+FIRST_INPUTS = {"plus": 0.5, "minus": -0.5}
+FIRST_PERIODS = 29
+# the run lasts 31 periods after EN, one past the last window
+FIRST = sim.Range("first", sim.HIGH.clock_hz, True, 20, 0, 11, sim.HIGH.options)
+
+MODEL_POINTS = [(0.5, 10e6), (-0.5, 10e6), (0.0, 10e6)]
+NOMINAL_GAIN = 10e6 * 200e-15
 
 
 def transfer_inputs(count=TRANSFER_POINTS):
@@ -70,7 +85,131 @@ def rout_elec(setting):
     return figures
 
 
-RECORDS = {"transfer": transfer, "rout_elec": rout_elec}
+# -----------------------------------------------------------------------------------------------------
+# first periods after EN
+# -----------------------------------------------------------------------------------------------------
+
+def _replace_once(text, pattern, replacement):
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise sim.SimulationError(f"deck has {count} lines matching {pattern}")
+    return text
+
+
+def first_periods_times(band=FIRST):
+    """CLK start, EN and the start of the first charge window.
+
+    channel_sim raises EN on a CLK rise, where gs_nol's start latch would race EN against CLK. EN is
+    moved a quarter period into the CLK high half instead, so the quad starts on the next CLK rise. CLK
+    starts with the strobe, as gs_ctrl starts it, so arms A and B have run for eleven periods at EN.
+    """
+    period = 1.0 / band.clock_hz
+    enable = sim.RAMP + sim.EN_DELAY
+    if abs(enable / period - round(enable / period)) > 1e-6:
+        raise sim.SimulationError(f"EN of the channel deck at {enable:g} s is not on a CLK rise")
+    clock = math.floor((sim.RAMP + sim.STROBE_DELAY) / period + 1e-6) * period
+    return clock, enable + period / 4, enable + period, period
+
+
+def first_periods_deck(setting, volts, band=FIRST, periods=FIRST_PERIODS):
+    """The channel deck for one input, printing q_K_fc for the K-th CLK period after EN and the edges
+    that place the windows."""
+    clock, en, start, period = first_periods_times(band)
+    vddd, edge = setting["vddd"], 1e-9
+    text = sim.deck(setting["header"], setting["netlist"], [volts], band, setting["vdd"], vddd,
+                    elec_ic=volts / 0.5 * FULL_SCALE * RCT, title=f"first periods after EN, {volts:+g} V")
+    text = _replace_once(text, r"^Ven\s.*$", f"Ven      en_cmd     0 pwl(0 0 {en:.9g} 0 {en + edge:.9g} {vddd})")
+    text = _replace_once(text, r"^Vclk\s.*$", f"Vclk     clk_cmd    0 pulse(0 {vddd} {clock:.9g} {edge} {edge} "
+                                               f"{period / 2 - edge:.9g} {period:.9g})")
+    text = _replace_once(text, r"^\.save v\(elec\) i\(vam\)$", ".save v(elec) i(vam) v(en) v(clk) v(xch.pd1)")
+
+    lines = [f"meas tran en_rise when v(en)={vddd / 2:.6g} rise=1",
+             f"meas tran clk_start when v(clk)={vddd / 2:.6g} rise=1 td={en:.9g}",
+             f"meas tran pd1_start when v(xch.pd1)={setting['vdd'] / 2:.6g} rise=1 td={en:.9g}",
+             "let en_rise_ns = en_rise * 1e9", "let clk_start_ns = clk_start * 1e9",
+             "let pd1_start_ns = pd1_start * 1e9"]
+    for index in range(1, periods + 1):
+        begin = start + (index - 1) * period
+        lines += [f"meas tran q_{index} integ i(vam) from={begin:.9g} to={begin + period:.9g}",
+                  f"let q_{index}_fc = q_{index} * 1e15"]
+    names = ["en_rise_ns", "clk_start_ns", "pd1_start_ns"] + [f"q_{index}_fc" for index in range(1, periods + 1)]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    return _replace_once(text, r"^\.endc$", "\n".join(lines + [".endc"])), names
+
+
+def check_first_start(values, band=FIRST):
+    """Raises MeasurementError unless EN rose before the first window and the quad's first PD1 phase
+    followed the CLK rise that opens it, within half a period."""
+    _, en, start, period = first_periods_times(band)
+    en_rise, clk_start, pd1_start = (values[name] * 1e-9 for name in ("en_rise_ns", "clk_start_ns", "pd1_start_ns"))
+    broken = []
+    if not en < en_rise < start:
+        broken.append(f"EN at {en_rise * 1e9:.1f} ns, not between {en * 1e9:.1f} and {start * 1e9:.1f} ns")
+    if abs(clk_start - start) > 0.05 * period:
+        broken.append(f"first CLK rise at {clk_start * 1e9:.1f} ns, not at {start * 1e9:.1f} ns")
+    if not clk_start < pd1_start < clk_start + period / 2:
+        broken.append(f"first PD1 at {pd1_start * 1e9:.1f} ns, not in the half period after CLK")
+    if broken:
+        raise MeasurementError("first periods: " + "; ".join(broken))
+
+
+def first_periods(setting):
+    def one(item):
+        label, volts = item
+        text, names = first_periods_deck(setting, volts)
+        values = dict(zip(names, read_values(sim.run(f"first_{label}", text, setting["folder"]), names)))
+        check_first_start(values)
+        return label, volts, values
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, FIRST_INPUTS.items()))
+    figures = {}
+    for label, volts, values in results:
+        figures[f"{label}_input_v"] = volts
+        figures[f"{label}_en_to_start_ns"] = values["clk_start_ns"] - values["en_rise_ns"]
+        figures[f"{label}_pd1_lag_ns"] = values["pd1_start_ns"] - values["clk_start_ns"]
+        for index in range(1, FIRST_PERIODS + 1):
+            figures[f"{label}_q_{index}_fc"] = values[f"q_{index}_fc"]
+    return figures
+
+
+# -----------------------------------------------------------------------------------------------------
+# model at the corner's supply and temperature
+# -----------------------------------------------------------------------------------------------------
+
+def header_point(text):
+    """Temperature and supply that a corner header sets."""
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M)
+    if not temp or not vdd:
+        raise sim.SimulationError("header sets no .temp or no vdd")
+    return float(temp[1]), float(vdd[1])
+
+
+def model_gain_error(i_plus, i_minus, step=0.5, nominal=NOMINAL_GAIN):
+    """Error of the transfer gain from the currents at +step and -step against nominal, in %."""
+    return model_bench.gain_error_pct(model_bench.transfer_gain(i_plus, i_minus, 1.0, step), nominal)
+
+
+def model_point(setting):
+    temp, vdd = header_point(setting["header"])
+    if abs(temp - setting["temp"]) > 1e-6 or abs(vdd - setting["vdd"]) > 1e-6:
+        raise sim.SimulationError(f"header at {temp:g} C and {vdd:g} V, corner at {setting['temp']:g} C and "
+                                  f"{setting['vdd']:g} V")
+    parameters, blocks = model_bench.block_parameters(setting)
+    folder = Path(setting["folder"])
+    (folder / model_bench.PARAMETER_FILE).write_text(json.dumps({"vdd": vdd, "temp": temp, "parameters": parameters,
+                                                                 "blocks": blocks}, indent=2) + "\n")
+    rows = model_sweep.sweep(parameters, MODEL_POINTS, folder, vdd)
+    i_plus, i_minus, i_zero = (row["current_a"] for row in rows)
+    figures = {"temp_c": temp, "vdd_v": vdd,
+               "gain_err_pct": model_gain_error(i_plus, i_minus),
+               "i0_na": i_zero * 1e9, "i_plus_ua": i_plus * 1e6, "i_minus_ua": i_minus * 1e6}
+    figures.update(model_bench.parameter_figures(parameters))
+    return figures
+
+
+RECORDS = {"transfer": transfer, "rout_elec": rout_elec, "first_periods": first_periods, "model_point": model_point}
 
 
 def main(argv):

@@ -55,9 +55,14 @@ def _trim_and_corner(setting, inputs, band, **options):
 # high range
 # -----------------------------------------------------------------------------------------------------
 
+def _steady_charge(volts):
+    """Double-layer voltage of the electrode when the input's nominal current has flowed for long."""
+    return volts / 0.5 * FULL_SCALE * RCT
+
+
 def hr_trim(setting):
-    ic = FULL_SCALE * RCT
-    (trim_plus, trim_minus), _ = _trim_run(setting, [0.5, -0.5], sim.HIGH, elec_ic=ic)
+    ic = _steady_charge(0.5)
+    (trim_plus, trim_minus), _ = _trim_run(setting, [0.5, -0.5], sim.HIGH, split=True, elec_ic=[ic, -ic])
     gain, offset = trim.two_point_fit(-0.5, trim_minus, 0.5, trim_plus)
     (current,), _ = _corner_run(setting, [0.5], sim.HIGH, elec_ic=ic)
     return {"error_pct": trim.trimmed_error_pct(current, 0.5, gain, offset, FULL_SCALE),
@@ -66,7 +71,9 @@ def hr_trim(setting):
 
 def hr_linearity(setting):
     inputs = [-0.5 + 0.125 * index for index in range(9)]
-    currents, _ = _corner_run(setting, inputs, sim.HIGH, elec_ic=-FULL_SCALE * RCT)
+    # Each point runs from its own power-up with the double layer at its steady value. Strobing a new
+    # input into a running loop cost twelve clocked periods a point, and left ELEC drifting.
+    currents, _ = _corner_run(setting, inputs, sim.HIGH, split=True, elec_ic=[_steady_charge(volts) for volts in inputs])
     return {"nonlin_pct": trim.endpoint_nonlinearity_pct(inputs, currents, FULL_SCALE),
             "current_max_ua": currents[-1] * 1e6, "current_min_ua": currents[0] * 1e6}
 
@@ -85,7 +92,8 @@ def hr_rout(setting):
 # -----------------------------------------------------------------------------------------------------
 
 def _low(setting, band, volts, target):
-    ((trim_plus, trim_minus), _), ((plus, minus), _) = _trim_and_corner(setting, [volts, -volts], band)
+    # each sign from its own power-up, both at once, which halves the longest run of the sign-off
+    ((trim_plus, trim_minus), _), ((plus, minus), _) = _trim_and_corner(setting, [volts, -volts], band, split=True)
     return {"error_pct": trim.difference_error_pct(plus, minus, trim_plus, trim_minus, target),
             "half_difference_pa": (plus - minus) / 2 * 1e12, "common_pa": (plus + minus) / 2 * 1e12,
             "at_trim_conditions": int(_at_trim(setting))}

@@ -52,6 +52,22 @@ def test_low_range_strobes_every_256_us():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
+def test_clock_starts_two_whole_periods_before_enable():
+    assert sim.clock_start(1.7e-6, 100e-9) == pytest.approx(1.5e-6)
+    assert sim.clock_start(1.75e-6, 100e-9) == pytest.approx(1.5e-6)
+    assert sim.clock_start(1.7e-6, 2e-3) == 0
+    assert sim.clock_start(0.15e-6, 100e-9) == 0
+
+    def clock_delay(band):
+        line = next(line for line in sim.deck("* header", "cells.spice", [0.5], band, 3.3, 1.2).splitlines()
+                    if line.startswith("Vclk"))
+        return float(line.split("(")[1].split()[2])
+
+    enable = sim.RAMP + sim.EN_DELAY
+    assert enable - clock_delay(sim.HIGH) == pytest.approx(2 * 100e-9)
+    assert clock_delay(sim.LOW) == 0
+
+
 def test_repeated_input_keeps_the_strobe_grid():
     points, period = sim.schedule([0.5, 0.5], sim.HIGH)
     assert points[0]["strobed"] and not points[1]["strobed"]
@@ -100,7 +116,9 @@ def test_failed_simulation_prints_nothing(monkeypatch, tmp_path, capsys):
         raise sim.SimulationError("deck failed")
 
     monkeypatch.setattr(sim, "run", broken)
+    monkeypatch.setattr(sim, "run_together", lambda decks, folder: broken(None, None, folder))
     assert trim_bench.main(["trim_bench.py", "lr_trim"]) == 1
+    assert trim_bench.main(["trim_bench.py", "hr_trim"]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -109,3 +127,54 @@ def test_trim_run_serves_only_at_trim_conditions():
     assert not trim_bench._at_trim({"vdd": 3.3, "temp": 70.0, "vddd": 1.2})
     assert not trim_bench._at_trim({"vdd": 3.0, "temp": 27.0, "vddd": 1.2})
     assert not trim_bench._at_trim({"vdd": 3.3, "temp": 27.0, "vddd": 1.08})
+
+
+def _fake_ngspice(tmp_path, script):
+    path = tmp_path / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return str(tmp_path)
+
+
+def test_split_runs_each_input_alone_and_keeps_their_order(monkeypatch, tmp_path):
+    # the fake ngspice prints the DAC offset of its deck's first point as its current
+    script = ('dac=$(grep "^Vdac" "$2" | sed "s/.*pwl(0 //; s/).*//")\n'
+              'echo "current_0 = $dac"\necho "elec_0 = 1.5"\n')
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, script) + ":" + __import__("os").environ["PATH"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    currents, elec = sim.measure("trim", [0.1, -0.025], sim.LOW, "* h", "cells.spice", tmp_path, 3.3, 1.2, split=True)
+    assert currents == [0.1, -0.025] and elec == [1.5, 1.5]
+    assert (tmp_path / "trim_0.log").is_file() and (tmp_path / "trim_1.log").is_file()
+    assert not list(tmp_path.glob("*.err"))
+
+
+def test_split_run_failure_or_missing_value_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, 'echo "current_0 = 1e-12"\n') + ":" +
+                       __import__("os").environ["PATH"])
+    with pytest.raises(sim.SimulationError):
+        sim.measure("trim", [0.1, -0.1], sim.LOW, "* h", "cells.spice", tmp_path, 3.3, 1.2, split=True)
+    script = 'case "$2" in *_1.sp) echo "Error: no such model" ; exit 1 ;; esac\necho "current_0 = 1e-12"\necho "elec_0 = 1"\n'
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, script) + ":" + __import__("os").environ["PATH"])
+    with pytest.raises(sim.SimulationError, match="trim_1"):
+        sim.measure("trim", [0.1, -0.1], sim.LOW, "* h", "cells.spice", tmp_path, 3.3, 1.2, split=True)
+
+
+def test_high_range_points_run_alone_with_their_steady_double_layer(monkeypatch):
+    asked = []
+
+    def measure(name, inputs, band, header, netlist, folder, vdd, vddd, split=False, **options):
+        asked.append((name, list(inputs), split, options.get("elec_ic")))
+        return [0.5 * volts * 4e-6 + 1e-9 for volts in inputs], [1.65] * len(inputs)
+
+    monkeypatch.setattr(sim, "measure", measure)
+    setting = {"header": "* h", "trim_header": "* h", "netlist": "n", "folder": ".", "vdd": 3.3, "temp": 27.0,
+               "vddd": 1.2}
+    trim_bench.hr_linearity(setting)
+    name, inputs, split, charges = asked[-1]
+    assert split and len(inputs) == 9 and inputs[0] == -0.5 and inputs[-1] == 0.5
+    assert charges[0] == pytest.approx(-0.2) and charges[-1] == pytest.approx(0.2) and charges[4] == pytest.approx(0)
+    asked.clear()
+    trim_bench.hr_trim(setting)
+    assert asked[0] == ("trim", [0.5, -0.5], True, [pytest.approx(0.2), pytest.approx(-0.2)])
+    assert asked[1][1] == [0.5] and asked[1][3] == pytest.approx(0.2)

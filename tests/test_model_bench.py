@@ -18,8 +18,6 @@ ARMS = {"a": 200e-15, "b": 202e-15, "c": 201e-15, "d": 199e-15}
 FOLLOWERS = {"inbuf_minus_mv": 0.3, "inbuf_mid_mv": -0.7, "inbuf_plus_mv": -1.1, "guard_mid_mv": -0.3,
              "rbk_mid_mv": 0.02}
 HOLD = {"ped1_mv": 0.05, "ped2_mv": -0.75, "drift1_mv": -0.002, "drift2_mv": 0.004, "hold_s": 256e-6}
-EVENTS = {"strobe1_end": 1.70e-6, "en_rise": 2.0e-6, "strobe2_start": 8.7e-6, "strobe2_end": 9.7e-6,
-          "en_low_after_rise": 0}
 
 
 # -----------------------------------------------------------------------------------------------------
@@ -107,53 +105,30 @@ def test_parameters_reject_unstable_pole_and_no_bridge():
 
 
 # -----------------------------------------------------------------------------------------------------
-# sequence and deck
+# sequence
 # -----------------------------------------------------------------------------------------------------
 
-def test_sequence_of_the_controller_passes():
-    bench.check_sequence(EVENTS)
+def test_each_sign_settles_ten_periods_and_measures_twenty():
+    points, period = bench.sim.schedule([bench.STEP], bench.BAND)
+    begin, end = points[0]["window"]
+    assert period == pytest.approx(100e-9)
+    assert (end - begin) / period == pytest.approx(20)
+    assert begin == pytest.approx(bench.sim.RAMP + bench.sim.EN_DELAY + 10 * period)
+    assert "klu" in bench.BAND.options and "reltol=1e-4" in bench.BAND.options
 
 
-@pytest.mark.parametrize("change", [{"en_rise": 3.4e-6}, {"strobe2_start": 7.0e-6}, {"strobe2_end": 10.0e-6},
-                                    {"en_low_after_rise": 1}, {"strobe1_end": 2.1e-6}])
-def test_sequence_that_spoils_a_window_fails(change):
-    with pytest.raises(MeasurementError):
-        bench.check_sequence(dict(EVENTS, **change))
+def test_transistor_run_splits_the_signs_in_order(monkeypatch):
+    asked = {}
 
+    def measure(name, inputs, band, header, netlist, folder, vdd, vddd, split=False, **options):
+        asked.update(inputs=inputs, band=band, split=split, vdd=vdd, vddd=vddd)
+        return [1.01e-6, -0.99e-6], [1.70, 1.60]
 
-def test_windows_are_equal_whole_periods_around_the_step():
-    schedule = bench.SCHEDULE
-    assert schedule["window"] * bench.CLOCK_HZ == pytest.approx(bench.PERIODS)
-    assert schedule["plus"] + schedule["window"] < schedule["step"] < schedule["minus"]
-    assert schedule["minus"] + schedule["window"] <= schedule["stop"]
-    # the deck stays within 14 us, and CLK, which starts after reset, rises often enough in it
-    assert schedule["stop"] <= 14e-6
-    assert schedule["reset"] + 0.2e-6 + bench.CLK_RISES[1] / bench.CLOCK_HZ < schedule["stop"]
-
-
-def test_channel_deck_wires_the_controller_msb_first():
-    text = bench.channel_deck("* header", "cells.spice", 3.3, 1.2, Path("/run/ctrl_cosim"))
-    assert "Actl     [d_master d_rst_n] [d_clk d_range d_sample d_en] ctl" in text
-    assert 'sim_args=["/run/ctrl_cosim"]' in text and 'simulation="ivlng"' in text
-    assert "[clk_cmd range_cmd sample_cmd en_cmd]" in text
-    assert "out_high=1.2" in text
-    plus, minus = bench.SCHEDULE["plus"], bench.SCHEDULE["minus"]
-    window = bench.SCHEDULE["window"]
-    assert f"meas tran q_plus integ i(vam) from={plus:.9g} to={plus + window:.9g}" in text
-    assert f"meas tran q_minus integ i(vam) from={minus:.9g} to={minus + window:.9g}" in text
-    assert f"rise={bench.CLK_RISES[1]}" in text and f"/ {bench.CLK_RISES[1] - bench.CLK_RISES[0]} * 1e9" in text
-    wrapper = (ROOT / "benches/ctrl_cosim.sv").read_text()
-    assert "assign outputs = {clk_sc, range_hi, sample[0], en[0]};" in wrapper
-    assert ".clk(inputs[1]), .rst_n(inputs[0])" in wrapper
-
-
-def test_channel_values_missing_or_garbled_fail():
-    good = "\n".join(f"{name} = 1e-12" for name in bench.TRANSISTOR_NAMES)
-    assert len(read_values(good, bench.TRANSISTOR_NAMES)) == len(bench.TRANSISTOR_NAMES)
-    with pytest.raises(MeasurementError):
-        read_values(good.replace("q_minus = 1e-12", ""), bench.TRANSISTOR_NAMES)
-    with pytest.raises(MeasurementError):
-        read_values(good.replace("q_minus = 1e-12", "q_minus = 1e-1x2"), bench.TRANSISTOR_NAMES)
+    monkeypatch.setattr(bench.sim, "measure", measure)
+    setting = {"header": "* h", "netlist": "cells.spice", "folder": ".", "vdd": 3.0, "vddd": 1.08}
+    values = bench.transistor_run(setting)
+    assert asked == {"inputs": [0.5, -0.5], "band": bench.BAND, "split": True, "vdd": 3.0, "vddd": 1.08}
+    assert values == {"i_plus": 1.01e-6, "i_minus": -0.99e-6, "elec_plus": 1.70, "elec_minus": 1.60}
 
 
 # -----------------------------------------------------------------------------------------------------
@@ -226,3 +201,22 @@ def test_model_en_low_moves_only_the_bridge_charge(tmp_path):
     idle, step, after = read_values(text, ["q_idle", "q_step", "q_after"])
     assert idle == 0.0 and after == 0.0
     assert step == pytest.approx(210e-15 * 0.98 * 0.4, rel=1e-6)
+
+
+def test_model_run_gives_both_signs_in_order(tmp_path):
+    values = bench.model_run({"C_ARM": 150e-15, "C_BRIDGE": 150e-15}, tmp_path, 3.3)
+    assert values["i_plus"] == pytest.approx(0.5 * 10e6 * 150e-15, rel=0.005)
+    assert values["i_minus"] == pytest.approx(-0.5 * 10e6 * 150e-15, rel=0.005)
+    assert values["hold_plus"] == pytest.approx(2.15, abs=1e-3) and values["hold_minus"] == pytest.approx(1.15, abs=1e-3)
+
+
+def test_model_current_falls_as_elec_rises(tmp_path):
+    # 1/Rout = f * C_RATIO = 10 MHz * 1 fF = 10 nS, so 0.6 V of ELEC takes 6 nA off the current
+    parameters = {"C_ARM": 200e-15, "C_RATIO": 1e-15}
+    binary = tmp_path / "rout"
+    sources = [ROOT / "tests/cases/model_rout_tb.sv", ROOT / "model/gs_channel.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), bench.model_defines(parameters), *map(str, sources)],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    low, high = read_values(text, ["i_low", "i_high"])
+    assert low == pytest.approx(3e-9, rel=0.01) and high == pytest.approx(-3e-9, rel=0.01)
