@@ -163,7 +163,7 @@ charge. The table gives the figures.
    * - Charge into ELEC per volt of HOLD step, EN low
      - 202.3 fF/V at tt (182.7 at ff_hot to 221.8 at ss_cold)
      - Extracted core, bench ``channel`` (``strobe_minus_ff``, the strobe of VREF - 0.5 V with EN low),
-       CI run of 5d15c2e
+       CI run of 3e47db7
    * - Charge out of ELEC at the first CLK periods after a power-up with CLK stopped (tt, 3.3 V)
      - 0.33 pC
      - Schematic, review case V2 of ``doc/design_review.rst``
@@ -335,8 +335,8 @@ besides fillers (114 flip-flops) in 13,363 um2 of a 190 um square die. The figur
 
 The table gives every row of the specification's limits file and of the project's own, with its limit
 and its worst figure at each corner, over the temperatures and mismatch samples that the row runs there.
-It is written by ``scripts/results_table.py`` from the CI run of commit 5d15c2e named in ``README.md``
-(``.ci/run`` on a clean clone, 67 minutes, verdict ``SIGNOFF PASS gs_channel``). "Extracted core" means
+It is written by ``scripts/results_table.py`` from the CI run of commit 3e47db7 named in ``README.md``
+(``.ci/run`` on a clean clone, 51 minutes, verdict ``SIGNOFF PASS gs_channel``). "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout and the other blocks from
 their schematics. A dash marks a corner at which the row does not run.
 
@@ -353,28 +353,28 @@ their schematics. A dash marks a corner at which the row does not run.
    * - hr_error
      - ``hr_trim.error_pct``
      - <= 2 %
-     - 0.09488
-     - 0.1213
-     - 0.08248
+     - 0.0908
+     - 0.1238
+     - 0.08729
      - extracted core
    * - hr_nonlin
      - ``hr_linearity.nonlin_pct``
      - <= 0.5 %
-     - 0.1354
-     - 0.1625
-     - 0.07819
+     - 0.0899
+     - 0.1198
+     - 0.043
      - extracted core
    * - lr_error
      - ``lr_trim.error_pct``
      - <= 10 %
      - 0
-     - 0.1031
-     - 0.12
+     - 0.09679
+     - 0.0953
      - extracted core
    * - hr_rout
      - ``hr_rout.rout_mohm``
      - >= 20 MOhm
-     - 109.3
+     - 105.8
      - -
      - -
      - extracted core
@@ -437,16 +437,16 @@ their schematics. A dash marks a corner at which the row does not run.
    * - function_tt
      - ``channel.gain_err_pct``
      - -5 to 5 %
-     - 1.51
+     - 1.141
      - -
      - -
      - extracted core
    * - function
      - ``channel.gain_err_pct``
      - -15 to 15 %
-     - 1.51
-     - 10.79
-     - -7.792
+     - 1.141
+     - 10.35
+     - -8.089
      - extracted core
    * - pm_inbuf
      - ``inbuf_ac.pm_deg``
@@ -479,9 +479,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - model_agreement
      - ``model.gain_err_pct``
      - <= 3 %
-     - 0.2736
-     - 0.3064
-     - 0.2024
+     - 0.6541
+     - 0.7545
+     - 0.5733
      - model against extracted core
    * - ctrl_bench
      - ``ctrl_tb.failures``
@@ -549,9 +549,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first
      - ``channel.first_err_pct``
      - <= 5 %
-     - 0.1905
-     - 0.2193
-     - 0.1559
+     - 0.1969
+     - 0.1546
+     - 0.1329
      - extracted core
    * - en_park_low_lr
      - ``channel_lr.vo_pre_min_v``
@@ -684,7 +684,7 @@ as one charge packet each CLK period, spread over the period, which settles towa
 the loop's per-period pole. With EN low no switched charge flows, but every step of VIN moves
 C_bridge * dV into ELEC. HOLD tracks DAC while SAMPLE is high and then keeps the value with its pedestal
 and its droop. GUARD and RBK follow ELEC with their offsets. The table lists the parameters with the
-values that bench ``model`` took from the block runs at tt in the CI run of 5d15c2e.
+values that bench ``model`` took from the block runs at tt in the CI run of 3e47db7.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +700,7 @@ values that bench ``model`` took from the block runs at tt in the CI run of 5d15
      - 202.5 fF
      - Bridge of arm C, from the same run
    * - C_RATIO
-     - -0.07 fF
+     - 0.012 fF
      - (Cb Cc - Ca Cd) / Cb, so that 1/Rout = f * C_RATIO
    * - POLE
      - 0.0033

@@ -219,6 +219,16 @@ changes below keep every figure within its numerical spread.
   strobe. It took 357 s at tt against 922 s, and model_agreement read 0.65 % against 0.64 % under gs_ctrl
   with the same step control. The controller's sequence stays in the channel bench and in ctrl_tb.
 
+With these changes ``.ci/run`` took 3061 s (51 minutes) on a clean clone of 3e47db7, and every
+configuration ended SIGNOFF PASS. The rows ran for 44 minutes and the faults for 7 more, of which
+``quad_on_hold`` reruns the model bench at all three corners. lr100_trim was the last row to end. It
+starts only after the 20 hr_rout samples, because signoff takes the jobs in the order of the locked rows,
+and then runs for 16 minutes beside the other jobs.
+
 Faster settings that move the figures were tried and not taken. With ``reltol=3e-4`` the hr_trim deck
 ran in 174 s, but its currents moved by 0.12 % and 0.32 %. With ``reltol=1e-3`` it stopped with a time
-step too small, and with ``method=trap`` the currents moved by 0.7 % and 3 %.
+step too small, and with ``method=trap`` the currents moved by 0.7 % and 3 %. In the low range, where the
+steps gather at the strobes and the CLK edges (about 1,200 steps at each), ``chgtol=1e-16`` ran the
+lr_trim deck in 350 s against 516 s and ``chgtol=1e-15`` in 240 s, with the +10 pA current 0.29 % and
+0.36 % lower. The sign-off therefore holds about 300 CPU-minutes, and the 30-minute aim stays open in
+``signoff/pending`` after the three recorded attempts (67, then 51 minutes, then the tolerances above).

@@ -32,11 +32,9 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 worst figure at each corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the
 temperatures and mismatch samples that a row runs at that corner. The table is written by
 `scripts/results_table.py` from `build/signoff/gs_channel/spec/values.csv` of `.ci/run` on a clean clone
-of commit 5d15c2e (HOME empty, `../shared` beside it), which took 4011 s (67 minutes) on 8 cores and
+of commit 3e47db7 (HOME empty, `../shared` beside it), which took 3061 s (51 minutes) on 8 cores and
 exited 0. In it `signoff run signoff/gs_channel.toml` ended with the line `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
-The drawn blocks' configurations ended `gs_hamp`: SIGNOFF PASS gs_hamp, `gs_scquad`: SIGNOFF PASS gs_scquad, `gs_nol`: SIGNOFF PASS gs_nol. Only SIGNOFF PASS is a sign-off. After that run only
-documents, the curves, `signoff/pending` (the reason of `ci_time`) and the source column of
-`scripts/results_table.py` with its test were changed; the unit tests were run on them, CI was not.
+The drawn blocks' configurations ended `gs_hamp`: SIGNOFF PASS gs_hamp, `gs_scquad`: SIGNOFF PASS gs_scquad, `gs_nol`: SIGNOFF PASS gs_nol. Only SIGNOFF PASS is a sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row does not
@@ -44,10 +42,10 @@ run. The run is over the 30-minute aim, and `signoff/pending` says why under `ci
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| hr_error | `hr_trim.error_pct` | <= 2 % | 0.09488 | 0.1213 | 0.08248 | extracted core |
-| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.1354 | 0.1625 | 0.07819 | extracted core |
-| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.1031 | 0.12 | extracted core |
-| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 109.3 | - | - | extracted core |
+| hr_error | `hr_trim.error_pct` | <= 2 % | 0.0908 | 0.1238 | 0.08729 | extracted core |
+| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.0899 | 0.1198 | 0.043 | extracted core |
+| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.09679 | 0.0953 | extracted core |
+| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 105.8 | - | - | extracted core |
 | hold_droop | `hold.droop_mv` | <= 1 mV | 0.004953 | 0.002684 | 0.07442 | schematic |
 | readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
 | power | `power.power_mw` | <= 3.3 mW | 2.653 | - | - | extracted core |
@@ -56,13 +54,13 @@ run. The run is over the 30-minute aim, and `signoff/pending` says why under `ci
 | loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.003253 | 0.00137 | 0.008661 | extracted core |
 | loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 3 | 3 | 3 | extracted core |
 | loop_settle_lo | `loop_dt.settle_lo` | <= 10 periods | 3 | 3 | 3 | extracted core |
-| function_tt | `channel.gain_err_pct` | -5 to 5 % | 1.51 | - | - | extracted core |
-| function | `channel.gain_err_pct` | -15 to 15 % | 1.51 | 10.79 | -7.792 | extracted core |
+| function_tt | `channel.gain_err_pct` | -5 to 5 % | 1.141 | - | - | extracted core |
+| function | `channel.gain_err_pct` | -15 to 15 % | 1.141 | 10.35 | -8.089 | extracted core |
 | pm_inbuf | `inbuf_ac.pm_deg` | >= 60 deg | 72.33 | 71.3 | 69.56 | schematic |
 | pm_hamp | `hamp_ac.pm_deg` | >= 60 deg | 71.78 | 71.85 | 71.6 | extracted core |
 | pm_guard | `guard_ac.pm_deg` | >= 60 deg | 86.68 | 86.82 | 86.55 | schematic |
 | pm_rbk | `rbk_ac.pm_deg` | >= 60 deg | 65.61 | 66.85 | 63.67 | schematic |
-| model_agreement | `model.gain_err_pct` | <= 3 % | 0.2736 | 0.3064 | 0.2024 | model against extracted core |
+| model_agreement | `model.gain_err_pct` | <= 3 % | 0.6541 | 0.7545 | 0.5733 | model against extracted core |
 | ctrl_bench | `ctrl_tb.failures` | <= 0 | 0 | - | - | RTL in Icarus |
 | ctrl_reset | `ctrl_reset.unknown_outputs` | <= 0 | 0 | - | - | RTL in Icarus |
 | ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | 21.25 | - | - | routed controller |
@@ -72,7 +70,7 @@ run. The run is over the 30-minute aim, and `signoff/pending` says why under `ci
 | en_park_high | `channel.vo_pre_max_v` | <= 2.6 V | 1.663 | 1.515 | 1.812 | extracted core |
 | en_rail | `channel.rail_ns` | <= 10 ns | 0 | 0 | 0 | extracted core |
 | en_after_strobe | `channel.en_before_strobe` | <= 0 | 0 | 0 | 0 | extracted core |
-| en_first | `channel.first_err_pct` | <= 5 % | 0.1905 | 0.2193 | 0.1559 | extracted core |
+| en_first | `channel.first_err_pct` | <= 5 % | 0.1969 | 0.1546 | 0.1329 | extracted core |
 | en_park_low_lr | `channel_lr.vo_pre_min_v` | >= 0.4 V | 1.648 | 1.498 | 1.798 | extracted core |
 | en_park_high_lr | `channel_lr.vo_pre_max_v` | <= 2.6 V | 1.738 | 1.552 | 1.869 | extracted core |
 | en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 2.368 | 12.01 | 8.352 | extracted core |
@@ -89,8 +87,8 @@ The drawn blocks' own configurations gave the figures below in the same run, on 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | `gs_hamp` (7651 um2) | `hamp_dc.a0_db` | >= 80 dB | 98.8 | 99.6 | 95.9 |
-| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.034 | 0.013 | 0.044 |
-| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.373 (worst; least 0.003) | - | - |
+| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.005 | 0.003 | 0.038 |
+| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.396 (worst; least 0.025) | - | - |
 | `gs_nol` (4502 um2) | `nol_gap.gap_min_ns` | >= 2 ns | 3.58 | 4.00 | 3.43 |
 | `gs_nol` | `nol_gap.gap_max_ns` | <= 5 ns | 3.66 | 4.11 | 3.51 |
 | `gs_nol` | `nol_gap.edge_ns` | <= 1 ns | 0.27 | 0.33 | 0.24 |
@@ -98,14 +96,16 @@ The drawn blocks' own configurations gave the figures below in the same run, on 
 
 At tt the low-range rows (`lr_error`, `fa500`) read 0 by construction. The trim and the measurement use
 the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `at_trim_conditions = 1`.
-`hr_rout` runs its 20 mismatch samples at tt only. Both planted faults of `signoff/gs_channel.toml` were
-caught (`bridge_b_one_unit` by `loop_pole_hi`, `ctrl_en_before_strobe` by `ctrl_bench`), and that of
-`gs_scquad` by `scquad_epsilon`.
+`hr_rout` runs its 20 mismatch samples at tt only. The three planted faults of
+`signoff/gs_channel.toml` were caught (`bridge_b_one_unit` by `loop_pole_hi`, `ctrl_en_before_strobe` by
+`ctrl_bench`, `quad_on_hold` by `model_agreement`), and that of `gs_scquad` by `scquad_epsilon`.
 
-The untrimmed gain of `channel` moved from 1.12 % (tt) in the earlier CI runs to 1.51 %, because the bench
-now takes its commands from gs_ctrl through d_cosim and ngspice tightens its time step for XSPICE
-devices (design note 15). `signoff/pending` still holds `fault_circuit_model` (the second circuit fault,
-which must move a figure of the model, is not built) and `ci_time`.
+The untrimmed gain of `channel` reads 1.14 % at tt. Under the stricter step control that ngspice sets
+for decks with XSPICE devices it read 1.51 % in the earlier CI run, and the difference of about 0.4 % is
+the numerical uncertainty of an untrimmed gain (design notes 15 and 20). The trim, linearity and model
+benches now run each point from its own power-up with the electrode's double layer at its steady value,
+so `hr_nonlin` reads 0.090 % at tt against 0.135 % with the points strung in one run. `signoff/pending`
+holds only `ci_time`.
 
 ## Use
 
