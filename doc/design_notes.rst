@@ -220,7 +220,7 @@ changes below keep every figure within its numerical spread.
   with the same step control. The controller's sequence stays in the channel bench and in ctrl_tb.
 
 With these changes ``.ci/run`` took 3061 s (51 minutes) on a clean clone of 3e47db7, and every
-configuration ended SIGNOFF PASS. The rows ran for 44 minutes and the faults for 7 more, of which
+configuration ended SIGNOFF PASS. The same benches on ed05d0d gave the same figures in 3823 s. The rows ran for 44 minutes and the faults for 7 more, of which
 ``quad_on_hold`` reruns the model bench at all three corners. lr100_trim was the last row to end. It
 starts only after the 20 hr_rout samples, because signoff takes the jobs in the order of the locked rows,
 and then runs for 16 minutes beside the other jobs.

@@ -32,8 +32,10 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 worst figure at each corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the
 temperatures and mismatch samples that a row runs at that corner. The table is written by
 `scripts/results_table.py` from `build/signoff/gs_channel/spec/values.csv` of `.ci/run` on a clean clone
-of commit 3e47db7 (HOME empty, `../shared` beside it), which took 3061 s (51 minutes) on 8 cores and
-exited 0. In it `signoff run signoff/gs_channel.toml` ended with the line `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+of commit ed05d0d (HOME empty, `../shared` beside it), which took 3823 s (64 minutes) on 8 cores and
+exited 0. Its figures equal, value for value, those of the same run on commit 3e47db7, which took 3061 s
+(51 minutes) and from which the tables were written; ed05d0d changed only documents and
+`signoff/pending`, and after it only this paragraph and the reason of `ci_time` changed. In it `signoff run signoff/gs_channel.toml` ended with the line `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 The drawn blocks' configurations ended `gs_hamp`: SIGNOFF PASS gs_hamp, `gs_scquad`: SIGNOFF PASS gs_scquad, `gs_nol`: SIGNOFF PASS gs_nol. Only SIGNOFF PASS is a sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
