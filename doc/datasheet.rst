@@ -786,7 +786,7 @@ scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_ch
 their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
-the CI run of eaeffc6 named in ``README.md``.
+the CI run of 3e47db7 named in ``README.md``.
 
 .. list-table::
    :header-rows: 1
