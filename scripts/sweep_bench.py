@@ -9,7 +9,6 @@ import json
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -154,17 +153,12 @@ def check_first_start(values, band=FIRST):
 
 
 def first_periods(setting):
-    def one(item):
-        label, volts = item
-        text, names = first_periods_deck(setting, volts)
-        values = dict(zip(names, read_values(sim.run(f"first_{label}", text, setting["folder"]), names)))
-        check_first_start(values)
-        return label, volts, values
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one, FIRST_INPUTS.items()))
+    decks = {label: first_periods_deck(setting, volts) for label, volts in FIRST_INPUTS.items()}
+    outputs = sim.run_together([(f"first_{label}", text) for label, (text, _) in decks.items()], setting["folder"])
     figures = {}
-    for label, volts, values in results:
+    for (label, volts), (_, names), output in zip(FIRST_INPUTS.items(), decks.values(), outputs):
+        values = dict(zip(names, read_values(output, names)))
+        check_first_start(values)
         figures[f"{label}_input_v"] = volts
         figures[f"{label}_en_to_start_ns"] = values["clk_start_ns"] - values["en_rise_ns"]
         figures[f"{label}_pd1_lag_ns"] = values["pd1_start_ns"] - values["clk_start_ns"]
