@@ -9,8 +9,8 @@ GDS      := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
 .PHONY: sim test unit signoff layout pictures crossings sweeps
 
-# whole channel at the typical corner
-sim:
+# whole channel at the typical corner, on the extracted core
+sim: layout
 	signoff sim signoff/gs_channel.toml channel --corner tt
 
 # drawn blocks
@@ -46,18 +46,20 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, the channel on every core and each drawn block on three, so the
-# blocks fill the channel's tail. Each log is printed whole once all have ended.
+# The channel runs on every core and the drawn blocks one after another on one more job, so a two-core
+# machine carries three runs at most. Each log is printed whole once all have ended.
+CORES    := $(shell nproc)
+BLOCKS   := $(filter-out signoff/gs_channel.toml,$(CONFIGS))
+
 signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@mkdir -p build/logs
-	@pids=""; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); cores=3; \
-		if [ $$name = gs_channel ]; then cores=8; fi; \
-		signoff run $$config -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	@signoff run signoff/gs_channel.toml -j $(CORES) > build/logs/gs_channel.log 2>&1 & channel=$$!; \
+	status=0; for config in $(BLOCKS); do \
+		signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$channel || status=1; \
 	for config in $(CONFIGS); do \
 		echo "---- signoff run $$config ----"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
