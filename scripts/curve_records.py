@@ -19,7 +19,6 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parent)]
 import channel_sim as sim  # noqa: E402
-import model_bench  # noqa: E402
 import model_sweep  # noqa: E402
 import sweep_bench  # noqa: E402
 from spicedata import MeasurementError, read_values  # noqa: E402
@@ -125,8 +124,8 @@ def model_first_periods(parameters, vdd, volts, folder, count=sweep_bench.FIRST_
                 "EN_NS": en * 1e9, "PERIODS": count}
     binary = Path(folder) / f"first_tb_{'plus' if volts > 0 else 'minus'}"
     options = [f"-Pfirst_tb.{name}={value:.12g}" for name, value in sequence.items()]
-    model_bench._compile(FIRST_SOURCES, binary, defines=[model_bench.model_defines(parameters)], parameters=options)
-    return model_charges(model_bench.run_vvp(binary, folder), count)
+    model_sweep.compile_model(FIRST_SOURCES, binary, defines=[model_sweep.model_defines(parameters)], parameters=options)
+    return model_charges(model_sweep.run_vvp(binary, folder), count)
 
 
 def first_periods_rows(transistor_text, model_runs):

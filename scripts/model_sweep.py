@@ -10,16 +10,46 @@ one row a point: input_v, clock_hz, current_a, hold_v, elec_v."""
 
 import csv
 import json
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_bench  # noqa: E402
+import channel_sim as sim  # noqa: E402
 from spicedata import MeasurementError  # noqa: E402
 
 SWEEP_SOURCES = ["model/sweep_tb.sv", "model/gs_channel.sv", "model/gs_electrode.sv"]
 COLUMNS = ["input_v", "clock_hz", "current_a", "hold_v", "elec_v"]
+ROOT = Path(__file__).resolve().parent.parent
+
+# printed name and scale of each model parameter
+PRINTED = {"C_ARM": ("c_arm_ff", 1e15), "C_BRIDGE": ("c_bridge_ff", 1e15), "C_RATIO": ("c_ratio_ff", 1e15),
+           "Q_OFFSET": ("q_offset_fc", 1e15), "POLE": ("pole", 1), "INBUF_GAIN": ("inbuf_gain", 1),
+           "INBUF_OFFSET": ("inbuf_offset_mv", 1e3), "PEDESTAL": ("pedestal_mv", 1e3),
+           "PEDESTAL_GAIN": ("pedestal_gain_mv_per_v", 1e3), "DROOP": ("droop_mv_per_ms", 1),
+           "DROOP_GAIN": ("droop_gain_mv_per_ms_v", 1), "GUARD_OFFSET": ("guard_offset_mv", 1e3),
+           "RBK_OFFSET": ("rbk_offset_mv", 1e3)}
+
+
+def compile_model(sources, output, defines=(), parameters=()):
+    command = ["iverilog", "-g2012", "-o", str(output), *defines, *parameters, *(str(ROOT / source) for source in sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not Path(output).is_file():
+        raise sim.SimulationError(f"iverilog failed (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:400]}")
+
+
+def model_defines(parameters):
+    """The -D option that gives gs_channel its parameters in the testbenches."""
+    return "-DMODEL_PARAMETERS=" + ",".join(f".{name}({value:.12g})" for name, value in sorted(parameters.items()))
+
+
+def run_vvp(path, folder, arguments=()):
+    done = subprocess.run(["vvp", "-n", str(path), *arguments], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{Path(path).name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
+        raise sim.SimulationError(f"vvp {Path(path).name} failed (exit {done.returncode})")
+    return done.stdout
 
 
 def transfer_points(count=101, span=0.5, clock=10e6):
@@ -42,7 +72,7 @@ def read_parameters(path):
     parameters = data.get("parameters") if isinstance(data, dict) else None
     if not isinstance(parameters, dict) or not parameters:
         raise MeasurementError(f"{path}: no parameters")
-    unknown = sorted(set(parameters) - set(model_bench.PRINTED))
+    unknown = sorted(set(parameters) - set(PRINTED))
     if unknown:
         raise MeasurementError(f"{path}: unknown parameters {', '.join(unknown)}")
     for name, value in parameters.items():
@@ -81,8 +111,8 @@ def sweep(parameters, points, folder, vdd=3.3, randles=True, settle=5, periods=1
     binary = folder / "model_sweep"
     options = [f"-Psweep_tb.VDD={vdd:.12g}", f"-Psweep_tb.RANDLES={int(randles)}",
                f"-Psweep_tb.SETTLE={settle}", f"-Psweep_tb.PERIODS={periods}"]
-    model_bench._compile(SWEEP_SOURCES, binary, defines=[model_bench.model_defines(parameters)], parameters=options)
-    text = model_bench.run_vvp(binary, folder, [f"+points={points_file}"])
+    compile_model(SWEEP_SOURCES, binary, defines=[model_defines(parameters)], parameters=options)
+    text = run_vvp(binary, folder, [f"+points={points_file}"])
     return parse_points(text, len(points))
 
 
@@ -103,7 +133,7 @@ def main(argv):
         with tempfile.TemporaryDirectory(prefix="model_sweep_") as folder:
             rows = sweep(parameters, SWEEPS[argv[2]](), folder, vdd)
         write_csv(rows, argv[3])
-    except (MeasurementError, model_bench.sim.SimulationError, OSError) as error:
+    except (MeasurementError, sim.SimulationError, OSError) as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
     print(f"points = {len(rows)}")

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import channel_sim as sim
 import curve_records as records
-import model_bench
 from spicedata import MeasurementError
 from sweeps import run_folders
 
@@ -158,5 +158,5 @@ def test_model_first_periods_follow_the_loop_pole(tmp_path):
 def test_model_first_periods_scale_with_the_arm(tmp_path):
     plus = records.model_first_periods({**PARAMS, "C_ARM": 400e-15}, 3.3, 0.5, tmp_path, count=2)
     assert [value * 1e15 for value in plus] == pytest.approx([200.0] * 2, rel=1e-3)
-    with pytest.raises(model_bench.sim.SimulationError):
+    with pytest.raises(sim.SimulationError):
         records.model_first_periods({"NO_SUCH": 1.0}, 3.3, 0.5, tmp_path, count=2)
