@@ -618,6 +618,117 @@ their schematics. A dash marks a corner at which the row does not run.
      - schematic
 
 
+6.1 Output current noise
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the output current noise is an estimate from ``.noise`` plus
+the sampled kT/C noise. Bench ``noise`` (``scripts/noise_bench.py``) runs ``.noise`` on gs_hamp in the
+frozen Howland loop of ``benches/howland_case.spice`` (switches held in P1 and in P2, the louder state
+taken), and on gs_inbuf as the unity follower of the channel with the 1.2 pF hold capacitor at its
+input and arm C with its bridge as load. Each amplifier runs at the bias level of its range, full for
+10 MHz and a quarter for 500 Hz and 100 Hz. The input-referred densities are turned into output current
+with G = f(CLK) * 200 fF. An offset between the inputs of gs_hamp moves the current by 2G times it, and
+an offset of gs_inbuf by G times it. Each of the four arms adds a white current density of 4kT * G,
+one-sided, which reaches ELEC with unity weight. The kT/C that a strobe leaves on the hold capacitor
+enters through gs_inbuf as a new value every 256 us, or every CLK period where that is longer. The
+parts are uncorrelated and add in power over 0.1 to 10 Hz.
+
+The table gives the rms noise over 0.1 to 10 Hz with its parts. The figures come from
+``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38, with gs_hamp and
+gs_scquad from their extracted layout and gs_inbuf and gs_bias from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``noise.hr_pa``, 10 MHz (pA rms)
+     - <= 1000
+     - 103.1
+     - 99.9
+     - 141.6
+   * - of it gs_hamp, gs_inbuf, arms, hold
+     -
+     - 94.6, 40.1, 1.15, 8.37
+     - 91.9, 38.3, 1.09, 7.98
+     - 134.5, 43.3, 1.23, 8.95
+   * - ``noise.lr_fa``, 500 Hz (fA rms)
+     - <= 100
+     - 9.63
+     - 9.22
+     - 11.22
+   * - of it gs_hamp, gs_inbuf, arms, hold
+     -
+     - 4.53, 2.31, 8.10, 1.17
+     - 4.38, 2.18, 7.73, 1.12
+     - 6.57, 2.50, 8.66, 1.25
+   * - ``noise.lr100_fa``, 100 Hz (fA rms)
+     - <= 5
+     - 3.80
+     - 3.63
+     - 4.16
+   * - of it gs_hamp, gs_inbuf, arms, hold
+     -
+     - 0.91, 0.46, 3.62, 0.52
+     - 0.88, 0.44, 3.46, 0.50
+     - 1.31, 0.50, 3.87, 0.56
+
+The input-referred densities that went in are given below. Both amplifiers are dominated by flicker
+noise in the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Density
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gs_hamp, full bias, at 1 Hz / 100 kHz (nV/rtHz)
+     - 10944 / 33.4
+     - 10653 / 32.6
+     - 14196 / 35.1
+   * - gs_hamp, quarter bias, at 1 Hz / 100 kHz (nV/rtHz)
+     - 10471 / 35.6
+     - 10163 / 34.5
+     - 13797 / 37.8
+   * - gs_inbuf, full bias, at 1 Hz / 100 kHz (nV/rtHz)
+     - 9306 / 29.1
+     - 8878 / 27.5
+     - 10046 / 31.9
+   * - gs_inbuf, quarter bias, at 1 Hz / 100 kHz (nV/rtHz)
+     - 10718 / 41.4
+     - 10145 / 38.6
+     - 11633 / 46.2
+   * - Sampled kT/C of the four arms, 10 MHz / 500 Hz / 100 Hz (fA/rtHz)
+     - 364 / 2.57 / 1.15
+     - 347 / 2.46 / 1.10
+     - 389 / 2.75 / 1.23
+
+The arms' term is an upper value, because the arms that meet N sample it in series with N's own
+capacitance. The high range is set by the flicker noise of gs_hamp, and both low ranges by the
+arms' kT/C. At a given G that term does not depend on how G is split between clock and capacitor, so
+only a smaller G with a larger DAC step, or a narrower band, would lower it.
+
+The estimate leaves out the following.
+
+- Noise folded into the band by the sampling from above half the clock. The bench prints an order of
+  it (``*_folded_*``) from the output noise of both amplifiers up to 1 GHz: 0.9 pA, 6.7 fA and 3.0 fA
+  at tt. With it the 100 Hz figure would read 4.84 fA at tt and 5.33 fA at ff_hot.
+- Thermal noise of the switches within a phase beyond the sampled kT/C, and charge-injection noise.
+- Noise of the DAC, VREF, the chip's bias reference and the supplies, and the electrode's own noise.
+- The gate-leakage and switch noise integrated on the hold capacitor between strobes.
+
+No poly resistor (rppd, rhigh or rsil) lies in any path of the estimate, and the extracted blocks hold
+no resistor. The kit's resistors do make noise in ``.noise``. The same bench reads the thermal density
+of one rppd, one rhigh and one rsil at 1 nA, which equals 4kTR within 0.12 % at 1 Hz and 1 MHz at every
+corner.
+
+
 7. Typical curves
 -----------------
 

@@ -27,8 +27,8 @@ ARMS = 4
 # weights of an offset at each amplifier's input in the output current, in units of f*C
 AMP_WEIGHT = 2.0
 INBUF_WEIGHT = 1.0
-# Gain from the input source to the noise output. The frozen Howland loop gains 2 through its
-# resistors, but the closed switch of arm A or B hangs one more plate on N, so its gain is near 3.3.
+# Gain from the input source to the noise output. An offset gains 2 in the clocked loop, but the frozen
+# loop also hangs the plate of arm A or B on N, so its gain reads about 3.2 down to 1 mHz.
 AMP_GAIN = (1.8, 4.0)
 INBUF_GAIN = (0.9, 1.1)
 RESISTOR_CHECK = {"rppd": "w=0.5u l=20u", "rhigh": "w=0.5u l=5u", "rsil": "w=0.5u l=50u"}
