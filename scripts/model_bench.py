@@ -9,13 +9,13 @@ untrimmed high-range gain. Prints its figures, or nothing and exits 1."""
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parent.parent / "model")]
 import channel_sim as sim  # noqa: E402
 import loop_bench  # noqa: E402
+import model_sweep  # noqa: E402
 from spicedata import MeasurementError, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,11 +29,12 @@ CLOCK_HZ = 10e6
 # -----------------------------------------------------------------------------------------------------
 # sequence
 # -----------------------------------------------------------------------------------------------------
-# Each sign runs from power-up as the trim benches run it: SAMPLE for 1 us, EN 0.1 us later, ten periods
-# to settle and a window of twenty. The model runs the same sequence in model/sweep_tb.sv.
-SETTLE_PERIODS = 10
-WINDOW_PERIODS = 20
-BAND = sim.Range("model", CLOCK_HZ, True, SETTLE_PERIODS, SETTLE_PERIODS, WINDOW_PERIODS, sim.HIGH.options)
+# Each sign runs the point deck of hr_trim from power-up: SAMPLE for 1 us, EN 0.1 us later, five periods
+# to settle and a window of five. The double layer starts discharged, as in the model's electrode. The
+# model runs the same sequence in model/sweep_tb.sv.
+BAND = sim.HIGH
+SETTLE_PERIODS = BAND.settle_periods
+WINDOW_PERIODS = BAND.measure_periods
 
 
 def transfer_gain(q_plus, q_minus, window, step=STEP):
@@ -189,13 +190,6 @@ def block_parameters(setting):
 # transistor and model runs
 # -----------------------------------------------------------------------------------------------------
 
-def _compile(sources, output, defines=(), parameters=()):
-    command = ["iverilog", "-g2012", "-o", str(output), *defines, *parameters, *(str(ROOT / source) for source in sources)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not Path(output).is_file():
-        raise sim.SimulationError(f"iverilog failed (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:400]}")
-
-
 def transistor_run(setting):
     """Currents (A) and mean V(ELEC) of +STEP and -STEP, each from its own power-up, both runs at once."""
     currents, elec = sim.measure("channel", [STEP, -STEP], BAND, setting["header"], setting["netlist"],
@@ -203,23 +197,8 @@ def transistor_run(setting):
     return {"i_plus": currents[0], "i_minus": currents[1], "elec_plus": elec[0], "elec_minus": elec[1]}
 
 
-def model_defines(parameters):
-    """The -D option that gives gs_channel its parameters in the testbenches."""
-    return "-DMODEL_PARAMETERS=" + ",".join(f".{name}({value:.12g})" for name, value in sorted(parameters.items()))
-
-
-def run_vvp(path, folder, arguments=()):
-    done = subprocess.run(["vvp", "-n", str(path), *arguments], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{Path(path).name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
-        raise sim.SimulationError(f"vvp {Path(path).name} failed (exit {done.returncode})")
-    return done.stdout
-
-
 def model_run(parameters, folder, vdd):
     """Currents (A), HOLD and mean V(ELEC) of the model at +STEP and -STEP, sequence as transistor_run."""
-    import model_sweep
-
     rows = model_sweep.sweep(parameters, [(STEP, CLOCK_HZ), (-STEP, CLOCK_HZ)], folder, vdd,
                              settle=SETTLE_PERIODS, periods=WINDOW_PERIODS)
     plus, minus = rows
@@ -256,17 +235,9 @@ def compare(setting):
     return figures
 
 
-# printed name and scale of each model parameter
-PRINTED = {"C_ARM": ("c_arm_ff", 1e15), "C_BRIDGE": ("c_bridge_ff", 1e15), "C_RATIO": ("c_ratio_ff", 1e15),
-           "Q_OFFSET": ("q_offset_fc", 1e15), "POLE": ("pole", 1), "INBUF_GAIN": ("inbuf_gain", 1),
-           "INBUF_OFFSET": ("inbuf_offset_mv", 1e3), "PEDESTAL": ("pedestal_mv", 1e3),
-           "PEDESTAL_GAIN": ("pedestal_gain_mv_per_v", 1e3), "DROOP": ("droop_mv_per_ms", 1),
-           "DROOP_GAIN": ("droop_gain_mv_per_ms_v", 1), "GUARD_OFFSET": ("guard_offset_mv", 1e3),
-           "RBK_OFFSET": ("rbk_offset_mv", 1e3)}
-
-
 def parameter_figures(parameters):
-    return {f"model_{PRINTED[name][0]}": value * PRINTED[name][1] for name, value in parameters.items()}
+    printed = model_sweep.PRINTED
+    return {f"model_{printed[name][0]}": value * printed[name][1] for name, value in parameters.items()}
 
 
 def main(argv):

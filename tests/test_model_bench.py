@@ -69,7 +69,7 @@ def test_parameters_known_answer():
     assert parameters["DROOP_GAIN"] == pytest.approx(-0.006e-3 / 256e-6)
     assert parameters["GUARD_OFFSET"] == pytest.approx(-0.3e-3)
     assert parameters["RBK_OFFSET"] == pytest.approx(0.02e-3)
-    assert set(parameters) == set(bench.PRINTED)
+    assert set(parameters) == set(model_sweep.PRINTED)
 
 
 def test_parameters_follow_the_arms_in_both_orders():
@@ -108,12 +108,13 @@ def test_parameters_reject_unstable_pole_and_no_bridge():
 # sequence
 # -----------------------------------------------------------------------------------------------------
 
-def test_each_sign_settles_ten_periods_and_measures_twenty():
+def test_each_sign_settles_five_periods_and_measures_five():
     points, period = bench.sim.schedule([bench.STEP], bench.BAND)
     begin, end = points[0]["window"]
     assert period == pytest.approx(100e-9)
-    assert (end - begin) / period == pytest.approx(20)
-    assert begin == pytest.approx(bench.sim.RAMP + bench.sim.EN_DELAY + 10 * period)
+    assert (end - begin) / period == pytest.approx(5)
+    assert begin == pytest.approx(bench.sim.RAMP + bench.sim.EN_DELAY + 5 * period)
+    assert (bench.SETTLE_PERIODS, bench.WINDOW_PERIODS) == (5, 5)
     assert "klu" in bench.BAND.options and "reltol=1e-4" in bench.BAND.options
 
 
@@ -195,7 +196,7 @@ def test_model_en_low_moves_only_the_bridge_charge(tmp_path):
     parameters = {"C_ARM": 200e-15, "C_BRIDGE": 210e-15, "INBUF_GAIN": 0.98}
     binary = tmp_path / "en_low"
     sources = [ROOT / "tests/cases/model_en_low_tb.sv", ROOT / "model/gs_channel.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), bench.model_defines(parameters), *map(str, sources)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), model_sweep.model_defines(parameters), *map(str, sources)],
                    check=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     idle, step, after = read_values(text, ["q_idle", "q_step", "q_after"])
@@ -215,7 +216,7 @@ def test_model_current_falls_as_elec_rises(tmp_path):
     parameters = {"C_ARM": 200e-15, "C_RATIO": 1e-15}
     binary = tmp_path / "rout"
     sources = [ROOT / "tests/cases/model_rout_tb.sv", ROOT / "model/gs_channel.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), bench.model_defines(parameters), *map(str, sources)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), model_sweep.model_defines(parameters), *map(str, sources)],
                    check=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     low, high = read_values(text, ["i_low", "i_high"])
