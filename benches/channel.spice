@@ -33,7 +33,7 @@ Actl     [d_master d_rst_n d_request] [d_clk d_range d_sample d_en] ctl
 Actl_out [d_clk d_range d_sample d_en] [clk_cmd range_cmd sample_cmd en_cmd] ctl_out
 .model ctl_out dac_bridge(out_low=0 out_high={vddd} out_undef=0)
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=3e-4 klu
 .save v(elec) v(vref) i(vam) v(vdda) v(xch.vo) v(xch.hold) v(sample) v(en) v(clk) v(xch.pd1)
 .tran 1n 14u uic
 

@@ -22,7 +22,7 @@ Vclk     clk_cmd    0 pulse(0 {vddd} 3.8u 1n 1n 49n 100n)
 Vrange   range_cmd  0 pwl(0 0 2u {vddd})
 
 .ic v(xel.dl)=0.2
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=3e-4 trtol=14 klu
 .save v(vdda) v(vddd) i(vdda) i(vddd) i(vam)
 .tran 1n 6u uic
 
