@@ -2,7 +2,7 @@ Switched capacitance of each arm of gs_scquad
 * -----------------------------------------------------------------------------------------------------
 * scquad_arms.spice   Switched capacitance of each quad arm
 * -----------------------------------------------------------------------------------------------------
-.options reltol=1e-5 abstol=1e-14 klu
+.options reltol=1e-4 abstol=1e-14 klu
 
 * Arms A and B switch on P1 and P2, arms C and D on their own lines, in separate runs. An arm's charge
 * per period is read at a node that no other switching arm touches (A at VREF, B at VO, C at VIN, D at
