@@ -140,7 +140,22 @@ def clock_start(enable, period, lead=CLOCK_LEAD):
     return max(0, math.floor(enable / period + 1e-6) - lead) * period
 
 
-def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0, title="channel point run"):
+def _double_layer_cards(capacitance, offset, elec_ic):
+    """The double layer keeps its charge through the ramp, so both of its nodes get an .ic. It starts
+    high by exp(t/(Rct*Cdl)) because it discharges through Rct until EN rises. A double layer faster than
+    the time to EN would need an absurd start, and forgets any start before EN, so it starts at its
+    steady value and charges again in the settling periods. Without one, dl has no state and no .ic."""
+    tau = DOUBLE_LAYER_TAU if capacitance is None else 200e3 * capacitance
+    cards = [] if capacitance is None else [f".param electrode_cdl={capacitance:.9g}"]
+    ic = f".ic v(xel.ce)={offset:.9g}"
+    if tau > 0:
+        growth = math.exp((RAMP + EN_DELAY) / tau) if tau >= RAMP + EN_DELAY else 1.0
+        ic += f" v(xel.dl)={offset + elec_ic * growth:.9g}"
+    return cards + [ic]
+
+
+def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0, title="channel point run",
+         double_layer=None):
     """A transient deck of the channel that prints current_K and elec_K for each input K.
 
     With EN low every top plate of the quad floats, so no static operating point exists, and the
@@ -183,10 +198,7 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              f"Ven      en_cmd     0 pwl(0 0 {enable:.9g} 0 {enable + edge:.9g} {vddd})",
              f"Vclk     clk_cmd    0 pulse(0 {vddd} {clock:.9g} {edge} {edge} {period / 2 - edge:.9g} {period:.9g})",
              f"Vrange   range_cmd  0 pwl(0 0 {RAMP:.9g} {vddd if band.range_high else 0})", "",
-             # The double layer keeps its charge through the ramp, so both of its nodes get an .ic. It
-             # starts high by exp(t/(Rct*Cdl)) because it discharges through Rct until EN rises.
-             f".ic v(xel.ce)={offsets[0]:.9g} "
-             f"v(xel.dl)={offsets[0] + elec_ic * math.exp((RAMP + EN_DELAY) / DOUBLE_LAYER_TAU):.9g}",
+             *_double_layer_cards(double_layer, offsets[0], elec_ic),
              f".options {band.options}",
              ".save v(elec) i(vam)",
              # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz
