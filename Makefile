@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    := $(patsubst layout/%.py,%,$(wildcard layout/gs_*.py))
 GDS      := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: sim test unit signoff layout pictures crossings sweeps
+.PHONY: sim test unit signoff layout pictures crossings sweeps electrode
 
 # whole channel at the typical corner, on the extracted core
 sim: layout
@@ -39,6 +39,11 @@ sweeps: layout
 	$(PYTHON) scripts/model_sweep.py $(MODEL_PARAMS) clock doc/records/clock_model.csv
 	$(PYTHON) scripts/curve_records.py --params $(MODEL_PARAMS) first_periods model_temp_supply
 	$(PYTHON) scripts/plot_curves.py
+
+# high-range current against the electrode's double layer, tt then ss_cold, outside CI
+electrode: layout
+	$(PYTHON) scripts/electrode_record.py
+	$(PYTHON) scripts/plot_curves.py electrode
 
 # what CI runs
 test: unit layout signoff

@@ -167,8 +167,35 @@ def model_temp_supply():
     save(fig, "model_temp_supply")
 
 
+def electrode():
+    rows = read("electrode")
+    fig, axis = figure("Gain error against the double layer, +-0.5 V at 10 MHz, extracted core")
+    # the load without a double layer sits a decade below the smallest one
+    least = min(value for value in column(rows, "cdl_pf") if value > 0)
+    place = lambda value: value if value > 0 else least / 10  # noqa: E731
+    for corner, colour in (("tt", "tab:blue"), ("ss_cold", "tab:red")):
+        where = lambda row, corner=corner: row["corner"] == corner  # noqa: E731
+        loads = [place(value) for value in column(rows, "cdl_pf", where)]
+        trimmed = [max(abs(plus), abs(minus)) for plus, minus in
+                   zip(column(rows, "trimmed_plus_pct", where), column(rows, "trimmed_minus_pct", where))]
+        axis.plot(loads, column(rows, "gain_err_pct", where), "o-", color=colour, markersize=3,
+                  label=f"{corner}, untrimmed gain error")
+        axis.plot(loads, trimmed, "s--", color=colour, markersize=3, linewidth=0.8,
+                  label=f"{corner}, |error| after the 100 pF trim")
+    axis.axhline(2.0, color="grey", linewidth=0.6)
+    axis.set_xscale("log")
+    ticks = sorted({place(value) for value in column(rows, "cdl_pf")})
+    axis.set_xticks(ticks)
+    axis.set_xticklabels(["none" if tick < least else f"{tick:g}" for tick in ticks])
+    axis.set_xlabel("Cdl (pF), Rs 1 kOhm, Rct 200 kOhm", fontsize=8)
+    axis.set_ylabel("error (%), grey line 2 %", fontsize=8)
+    axis.legend(fontsize=6)
+    save(fig, "electrode")
+
+
 CURVES = {"clock": clock, "transfer": transfer, "rout_elec": rout_elec, "hold_droop": hold_droop,
-          "first_periods": first_periods, "model_temp_supply": model_temp_supply}
+          "first_periods": first_periods, "model_temp_supply": model_temp_supply,
+          "electrode": electrode}
 
 
 def main(argv):
