@@ -185,6 +185,73 @@ EN is low, N still carries the switched plate of A or B and ELEC carries none, s
 at least 160 fF of its own (the 222 fF plate at ss_cold less those 62 fF). The double layer of any
 electrode in use (100 pF in the Randles cell of the benches) covers both.
 
+The double layer also holds ELEC still within a clock period and damps the loop after EN. Bench
+``electrode`` of ``signoff/sweeps/electrode.toml`` (``make electrode``) runs the high range at 10 MHz and
++-0.5 V with Rs 1 kOhm and Rct 200 kOhm and the double layers of the table, each sign from its own
+power-up with the double layer started at its steady value, untrimmed and at the corner's own supply
+and temperature. A double layer faster than the 1.7 us to EN forgets its start, and Rs and Rct alone
+need none. The error after trim is that of each current mapped through the two-point trim taken from
+the +-0.5 V currents with the 100 pF cell in the same run, so it reads 0 for that cell. The row hr_error
+covers the 100 pF cell itself, trimmed at 3.3 V and 27 C. The table gives the figures on the extracted
+core (``doc/records/electrode.csv``, runs of commit ec0ba51), with the worse sign's error after trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Cdl
+     - I(+0.5 V) tt (uA)
+     - I(-0.5 V) tt (uA)
+     - Error after trim tt (%)
+     - I(+0.5 V) ss_cold (uA)
+     - I(-0.5 V) ss_cold (uA)
+     - Error after trim ss_cold (%)
+   * - 1 nF
+     - 1.01337
+     - -1.01263
+     - -0.02
+     - 1.10529
+     - -1.10502
+     - -0.02
+   * - 100 pF
+     - 1.01351
+     - -1.01287
+     - 0
+     - 1.10548
+     - -1.10523
+     - 0
+   * - 10 pF
+     - 1.01952
+     - -1.01285
+     - +0.59
+     - 1.11220
+     - -1.10440
+     - +0.61
+   * - 1 pF
+     - 1.07419
+     - -0.93960
+     - -7.2
+     - 1.20187
+     - -1.01124
+     - +8.7
+   * - None
+     - 1.24381
+     - -0.88114
+     - +22.7
+     - 1.38679
+     - -0.93751
+     - +25.4
+
+The high range keeps its 2 % after trim down to a 10 pF double layer, the least recorded, and misses it
+at 1 pF. No load between 1 and 10 pF was run. Two effects grow as the double layer shrinks. Within each
+CLK period the switched plates of arms C and D move ELEC, and the quad, which samples ELEC at the ends of
+its phases, no longer balances. Over microseconds the 5 pF shield capacitance couples the rise of GUARD
+after power-up into ELEC, and with little capacitance behind 1 kOhm ELEC then rings with the lag of
+gs_guard, about 20 CLK periods a cycle. Below 10 pF the measured periods (the sixth to the tenth after
+EN, as in the trim benches) fall in that ringing, which both currents share as an offset. An electrode
+of less than 10 pF is therefore outside the datasheet. A resistive test load needs at least 10 pF across
+it, and its resistance must keep ELEC within VREF +-0.3 V, so at most 300 kOhm at 1 uA.
+
 5. Controller
 -------------
 
@@ -761,6 +828,9 @@ The curves below are drawn by ``scripts/plot_curves.py`` from the records in ``d
    * - Model gain error against 2 uS and I0 at 0 V over 0, 27 and 70 C at 3.3 V and over 3.0, 3.3 and 3.6 V at 27 C, tt
      - ``model_point`` of ``signoff/sweeps/sweeps.toml`` with ``--at``, which takes the parameters from block runs at each point
      - Model
+   * - Untrimmed gain error and error after the 100 pF trim against the double layer (1 nF to none), +-0.5 V at 10 MHz, tt and ss_cold
+     - ``electrode`` of ``signoff/sweeps/electrode.toml`` through ``make electrode`` (section 4.6)
+     - Extracted core
 
 The model's current is proportional to f(CLK) within 0.1 %, because its only clock terms are G and the
 packet length. The output resistance between neighbouring points of the V(ELEC) curve lies between 125
@@ -780,6 +850,7 @@ a CLK rise), not under gs_ctrl.
 .. image:: curve_hold_droop.png
 .. image:: curve_first_periods.png
 .. image:: curve_model_temp_supply.png
+.. image:: curve_electrode.png
 
 8. Real-number model
 --------------------
