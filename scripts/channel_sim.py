@@ -58,7 +58,7 @@ class Range:
 # figures of the default solver to five digits, about 15 % sooner. In the low range it took more than
 # twice as long, so that range keeps the default.
 HIGH = Range("high", 10e6, True, 5, 10, 5, "method=gear reltol=1e-4 klu")
-TRIMMED = Range("trimmed", 10e6, True, 3, 10, 2, "method=gear reltol=3e-4 trtol=14 klu")
+TRIMMED = Range("trimmed", 10e6, True, 3, 10, 2, "method=gear reltol=3e-4 klu")
 LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-4")
 LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4")
 CLOCK_LEAD = 2
