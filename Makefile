@@ -51,20 +51,21 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The channel runs on every core and the drawn blocks one after another on one more job, so a two-core
-# machine carries three runs at most. Each log is printed whole once all have ended.
-CORES    := $(shell nproc)
-BLOCKS   := $(filter-out signoff/gs_channel.toml,$(CONFIGS))
+# Every configuration runs at once, the channel with a job for every core and each drawn block with a
+# job for every four, so two cores carry five jobs. Each log is printed whole once all have ended.
+CORES      := $(shell nproc)
+BLOCK_JOBS := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
 
 signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@mkdir -p build/logs
-	@signoff run signoff/gs_channel.toml -j $(CORES) > build/logs/gs_channel.log 2>&1 & channel=$$!; \
-	status=0; for config in $(BLOCKS); do \
-		signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); jobs=$(BLOCK_JOBS); \
+		if [ $$name = gs_channel ]; then jobs=$(CORES); fi; \
+		signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	wait $$channel || status=1; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 		echo "---- signoff run $$config ----"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
