@@ -38,7 +38,7 @@ Cpd2  pd2  0 15f
 Cpd2b pd2b 0 15f
 
 .options method=gear reltol=1e-4
-.tran 10p 6.0u 0 0.1n uic
+.tran 10p 6.0u 0 0.5n uic
 .control
 run
 meas tran supply find v(vdda) at=1u
