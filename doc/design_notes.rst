@@ -230,5 +230,193 @@ ran in 174 s, but its currents moved by 0.12 % and 0.32 %. With ``reltol=1e-3`` 
 step too small, and with ``method=trap`` the currents moved by 0.7 % and 3 %. In the low range, where the
 steps gather at the strobes and the CLK edges (about 1,200 steps at each), ``chgtol=1e-16`` ran the
 lr_trim deck in 350 s against 516 s and ``chgtol=1e-15`` in 240 s, with the +10 pA current 0.29 % and
-0.36 % lower. The sign-off therefore holds about 300 CPU-minutes, and the 30-minute aim stays open in
+0.36 % lower. The sign-off therefore held about 300 CPU-minutes, and the 30-minute aim stayed open in
 ``signoff/pending`` after the three recorded attempts (67, then 51 minutes, then the tolerances above).
+Those settings were judged against the last digit of a current. Note 21 judges them against each row's
+limit instead.
+
+21. Sign-off time: settings judged against each row's limit
+-----------------------------------------------------------
+
+The 300 CPU-minutes of note 20 would take about 150 minutes on a two-core machine, past the 120 minutes
+at which CI is stopped. A setting is now kept where it is faster and the figure of its row moves by less
+than a tenth of the row's limit at one corner. Each comparison ran the present and the faster setting on
+the same extracted netlists, the faster one through ``signoff sim`` from a copy of the tree with the
+setting changed, or as the bench's own deck run by hand with ngspice. The times are the CPU time of one
+ngspice run. They were taken with up to twelve runs sharing the eight cores, so they compare settings
+within a row better than they give absolute figures. The table lists every comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 26 16 20 12
+
+   * - Bench (row)
+     - Corner
+     - Present setting, faster setting
+     - Time a deck
+     - Figure, present and faster
+     - Tenth of limit
+   * - lr_trim (lr_error)
+     - ss_cold
+     - ``abstol=1e-13 chgtol=1e-17``, the defaults (1e-12, 1e-14)
+     - 305 s, 105 s
+     - 0.097 %, 0.298 %
+     - 1 %, taken
+   * - lr100_trim (fa500)
+     - ss_cold
+     - the same
+     - 972 s, 337 s
+     - 0.460 %, 1.242 %
+     - 1 %, taken
+   * - lr100_trim (fa500)
+     - ss_cold
+     - ``abstol=1e-13 chgtol=1e-16``
+     - 741 s
+     - 0.080 %
+     - 1 %, slower than the defaults
+   * - channel_lr (en_first_lr)
+     - ss_cold
+     - the same as lr_trim
+     - 247 s, 88 s
+     - 12.01 %, 10.77 %, VO before EN unchanged
+     - 2 %, taken
+   * - hr_trim (hr_error)
+     - ss_cold
+     - ``reltol=1e-4``, ``reltol=3e-4 trtol=14`` with 3 periods to settle and 2 measured (5 and 5)
+     - 84 s, 43 s
+     - 0.124 %, 0.181 % (0.182 % with 5 and 5)
+     - 0.2 %, taken
+   * - hr_linearity (hr_nonlin)
+     - tt
+     - the same
+     - 84 s, 42 s
+     - 0.090 %, 0.090 % (0.085 % with 5 and 5)
+     - 0.05 %, taken
+   * - hr_rout (hr_rout)
+     - tt, nominal devices
+     - ``reltol=3e-4 trtol=14``
+     - 240 s, 137 s (30 periods)
+     - 405 MOhm, 96 MOhm
+     - 2 MOhm, not taken
+   * - hr_rout (hr_rout)
+     - tt, nominal devices
+     - ``trtol=14``, a 5 ns maximum step, windows of 3 periods from the present run
+     - 183 s, 209 s, 240 s (30 periods)
+     - 405 MOhm, then 209, 356 and 417 MOhm
+     - 2 MOhm, none taken
+   * - model (model_agreement)
+     - tt
+     - 10 periods to settle and 20 measured, 5 and 5
+     - 357 s, 177 s (bench)
+     - 0.654 %, 0.660 %
+     - 0.3 %, taken
+   * - model (model_agreement)
+     - tt
+     - ``reltol=3e-4 trtol=14`` with 5 and 5
+     - 159 s (bench)
+     - 0.660 %, 1.160 %
+     - 0.3 %, not taken
+   * - channel (function_tt)
+     - tt
+     - ``reltol=1e-4``, ``reltol=3e-4``, both with ``xtrtol=7``
+     - 658 s, 492 s
+     - 1.141 %, 0.927 %, en_first 0.197 %, 0.183 %, VO before EN unchanged
+     - 0.5 %, taken
+   * - channel (function_tt)
+     - tt
+     - ``reltol=3e-4`` with ``xtrtol=14``
+     - stopped at 2.76 us
+     - time step too small at VREF
+     - not taken
+   * - power (power)
+     - tt
+     - ``reltol=1e-4``, ``reltol=3e-4 trtol=14``
+     - 160 s, 105 s
+     - 2.653 mW, 2.655 mW
+     - 0.33 mW, taken
+   * - scquad_arms (scquad_epsilon)
+     - tt
+     - ``reltol=1e-5``, ``reltol=1e-4``
+     - 53 s, 50 s
+     - 0.0052 %, 0.0027 %, arms 203.56 fF, 203.50 fF
+     - 0.125 %, taken
+
+The output resistance cannot take a looser step control. Its figure is the difference of two currents of
+about 1 uA that differ by 1.5 nA at nominal devices and 5.7 nA at the worst sample, and every setting
+that was tried moved that difference by 0.2 nA or more. Per-period charges of the nominal deck show
+that the loop needs eight periods after the far end's step to come within 0.1 nA, so the ten periods
+stay. hr_rout already ran both electrode levels of a sample from one power-up, so its deck is unchanged.
+Its 20 samples are about 50 of the sign-off's CPU-minutes.
+
+The model's figure follows the transistor gain itself, which ``reltol=3e-4`` moves by 0.5 %, so the
+model keeps ``reltol=1e-4``. It now runs the point decks of hr_trim (five periods to settle and five
+measured), with the double layer discharged at the start as in the model's electrode. The trim and
+linearity figures take a common shift of every current out, which is why they take the looser setting,
+and why their currents no longer read the same as those of hr_rout or the records.
+
+Alone on a deck of hr_trim at tt the single settings read as below (present setting 86 s, 1.01351 uA).
+``reltol=3e-4`` with ``chgtol=1e-13`` stopped with a time step too small at VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Setting
+     - Time
+     - Current
+   * - ``reltol=3e-4``
+     - 67 s
+     - 1.01233 uA
+   * - ``trtol=14``
+     - 78 s
+     - 1.01289 uA
+   * - ``chgtol=1e-13``
+     - 62 s
+     - 1.00912 uA
+   * - ``chgtol=4e-14``
+     - 63 s
+     - 1.01213 uA
+   * - ``chgtol=1e-13 trtol=14``
+     - 46 s
+     - 1.00494 uA
+   * - ``reltol=3e-4 trtol=14``
+     - 54 s
+     - 1.01009 uA
+   * - 5 ns maximum step
+     - 93 s
+     - 1.01194 uA
+
+In the low range the defaults move the raw currents more than the figures. The +10 pA corner current
+at ss_cold reads 10.942 pA against 11.023 pA, and at 100 Hz the trim run's half difference reads
+537.8 fA against 558.5 fA and its common part 81 fA against 17 fA. The trim takes both out, and the
+rows judge the trimmed error.
+
+22. Noise bench: gain of the frozen loop and the bench's own resistors
+----------------------------------------------------------------------
+
+The first noise bench checked that the frozen Howland case gains 2 from the amplifier's input to VO, as
+the clocked loop does. It read 3.2 down to 1 mHz, because the closed switch hangs the plate of arm A or B
+on N. The source sits in series with the + input, so its input-referred density is unaffected, and the
+check now accepts 1.8 to 4. The bench resistors of ``howland_case.spice`` (the 100 GOhm path on N, the DC
+aid, the 100 MOhm bias stand-in, Rvref and Rvin) made noise of their own, and at 500 Hz an arm is
+10 GOhm, so the 100 GOhm pair was not negligible. They carry ``noisy=0``, which leaves AC and transient
+results as they were. ngspice leaves the totals plot current after ``noise``, so the spectra were missing
+until ``setplot previous`` came before ``wrdata``. The first band integration took the trapezoid of S f
+over ln f, exact only for a 1/f density, and read 16 % high on a white one in its test. Each piece is
+now integrated exactly as a power law. The first estimate of the folded noise read 44 fA at 500 Hz,
+because it integrated the input-referred density up to 1 GHz, where it rises as the loop gain falls.
+It now takes the output density above half the clock divided by the low-frequency gain.
+
+23. Electrode record: start of a small double layer
+---------------------------------------------------
+
+The point decks start the double layer at its steady value times exp(t/tau), because it discharges
+through Rct until EN. With 1 pF, tau is 0.2 us against the 1.7 us to EN, and the start came to about
+980 V. A double layer whose tau is shorter than the time to EN now starts at its steady value, and a
+deck without one gives ``dl`` no initial value. With 10 pF, ELEC still sits 117 mV high at EN, because
+GUARD charges its 20 pF slowly after the supply ramp and pushes several pC through the 5 pF shield into
+ELEC. That start-up is part of the 0.6 % of the 10 pF load and is left in the record, because an
+electrode on the chip sees the same. Without a double layer, ELEC, VO and GUARD ring for about 20 CLK
+periods after EN through the shield and the guard driver's lag on a node held by 201 kOhm alone, and
+settled the current is 10 % high, because ELEC jumps 340 mV every period as the plates of arms C and D
+land on it. The datasheet therefore asks for at least 10 pF at ELEC (section 4.6).

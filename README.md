@@ -111,9 +111,10 @@ holds only `ci_time`.
 
 ## Use
 
-Two commands do all the set-up and checking. The first runs the whole channel at the typical corner, the
-second runs what CI runs: the unit tests of the measurement scripts, the layout of the drawn blocks, then
-`signoff run` on every configuration in `signoff/`.
+Two commands do all the set-up and checking. The first builds the drawn blocks and runs the whole channel
+at the typical corner on their extracted layout, the second runs what CI runs: the unit tests of the
+measurement scripts, the layout of the drawn blocks, then `signoff run` on every configuration in
+`signoff/`, the channel on every core that `nproc` counts and the drawn blocks one after another beside it.
 
 ```
 make sim
@@ -122,12 +123,13 @@ make test
 
 `.ci/run` installs the packages that these need (make, patch, pytest, numpy, scipy, and KLayout's Python
 module where the machine's `$PYTHON_EXE` lacks it), checks that signoff, ngspice, KLayout, Magic, netgen,
-Icarus, Yosys, OpenROAD, the PDK and the flow are on the machine, and then calls `make test`. Three more targets are not
+Icarus, Yosys, OpenROAD, the PDK and the flow are on the machine, and then calls `make test`. Four more targets are not
 part of CI: `make layout` writes `build/gds/CELL.gds` for each script in `layout/`, `make pictures` draws
 the layout pictures in `doc/`, `make crossings` runs each block's shortest bench at the crossing
-corners (`signoff/crossings/crossings.toml`, recorded in `doc/crossings.rst`), and `make sweeps` writes
+corners (`signoff/crossings/crossings.toml`, recorded in `doc/crossings.rst`), `make sweeps` writes
 the records in `doc/records/` and draws the datasheet's curves (it needs matplotlib, and takes the
-model's parameters from the last `signoff run` of `signoff/gs_channel.toml`).
+model's parameters from the last `signoff run` of `signoff/gs_channel.toml`), and `make electrode` records
+the high-range currents against the electrode's double layer (`signoff/sweeps/electrode.toml`).
 
 ## Tools
 
@@ -140,8 +142,8 @@ model's parameters from the last `signoff run` of `signoff/gs_channel.toml`).
 | IHP SG13G2 PDK in `$PDK_ROOT` | Devices sg13_hv_nmos, sg13_hv_pmos, cap_cmim and the standard cell sg13g2_buf_4, PCells of SG13_dev |
 | Icarus Verilog 13 | The controller's testbench and reset test, the model, and the controller inside ngspice through d_cosim |
 | Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME` | The controller through the PDK's stock flow (`flow/ctrl_flow.sh`) |
-| Python 3 with numpy and scipy, pytest | Trim, loop-map, model and phase-margin scripts and their tests |
-| matplotlib | The datasheet's curves (`make sweeps` only, not CI) |
+| Python 3 with numpy and scipy, pytest | Trim, loop-map, model, noise and phase-margin scripts and their tests |
+| matplotlib | The datasheet's curves (`make sweeps` and `make electrode` only, not CI) |
 
 ## Repository
 
