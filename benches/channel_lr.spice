@@ -26,7 +26,7 @@ Ven      en_cmd     0 pwl(0 0 2.01m 0 2.01001m {vddd} 8.05m {vddd} 8.05001m 0 8.
 Vclk     clk_cmd    0 pulse(0 {vddd} 0 1n 1n 0.999999m 2m)
 Vrange   range_cmd  0 0
 
-* step control of the low-range trim decks (design note 20)
+* step control of the low-range trim decks (design note 21)
 .options method=gear reltol=1e-4
 .save v(elec) i(vam) v(vdda) v(xch.vo) v(xch.hold)
 .tran 2u 14m 0 40u uic

@@ -160,7 +160,7 @@ set cases = ( p1_full_short p1_full_cell p1_quarter_short p1_quarter_cell p2_ful
 foreach case $cases
   alter @vtian_{$case}[acmag] = 1
 end
-ac dec 20 1 10g
+ac dec 10 1 10g
 foreach case $cases
   let v1_{$case} = v(vo_{$case})
   let i1_{$case} = i(vtian_{$case})
@@ -171,7 +171,7 @@ foreach case $cases
   alter @vtian_{$case}[acmag] = 0
   alter @itian_{$case}[acmag] = 1
 end
-ac dec 20 1 10g
+ac dec 10 1 10g
 foreach case $cases
   let v2_{$case} = v(vo_{$case})
   let i2_{$case} = i(vtian_{$case})

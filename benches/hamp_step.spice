@@ -69,7 +69,7 @@ foreach case $cases
   alter l.x{$case}.ldcvo 10
 end
 option method=gear
-tran 0.1n 600n
+tran 0.1n 600n 0 0.5n
 
 * every result is cleared first, because a failed meas keeps its last value
 let overshoot_max = 0

@@ -46,14 +46,14 @@ Xdut  vin vref n elec vo p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b vdda 
 
 .control
 * charge drawn from a source over the third period, both switches open at its ends
-tran 0.05n 350n
+tran 0.05n 350n 0 0.1n
 meas tran qa_up integ i(vvref) from=247.5n to=347.5n
 meas tran qb_up integ i(vvo) from=247.5n to=347.5n
 set qa_up = "$&qa_up"
 set qb_up = "$&qb_up"
 alterparam sign = -1
 reset
-tran 0.05n 350n
+tran 0.05n 350n 0 0.1n
 meas tran qa_down integ i(vvref) from=247.5n to=347.5n
 meas tran qb_down integ i(vvo) from=247.5n to=347.5n
 set qa_down = "$&qa_down"
@@ -62,14 +62,14 @@ set qb_down = "$&qb_down"
 alterparam run_ab = 0
 alterparam run_cd = 1
 reset
-tran 0.05n 350n
+tran 0.05n 350n 0 0.1n
 meas tran qc_down integ i(vvin) from=247.5n to=347.5n
 meas tran qd_down integ i(vvo) from=247.5n to=347.5n
 set qc_down = "$&qc_down"
 set qd_down = "$&qd_down"
 alterparam sign = 1
 reset
-tran 0.05n 350n
+tran 0.05n 350n 0 0.1n
 meas tran qc_up integ i(vvin) from=247.5n to=347.5n
 meas tran qd_up integ i(vvo) from=247.5n to=347.5n
 set qc_up = "$&qc_up"

@@ -900,7 +900,7 @@ values that bench ``model`` took from the block runs at tt in the CI run of 3e47
 Bench ``model`` of ``signoff/gs_channel.toml`` takes every parameter from block runs at its corner, never
 from the channel run that it is compared with, writes them to ``model_params.json`` in its run folder,
 and prints them. It then runs the transistor channel at +0.5 V and at -0.5 V, each from its own
-power-up with one strobe, EN, five periods to settle and a window of five (the point decks of hr_trim),
+power-up with one strobe, EN, five periods to settle and a window of five (the point decks of the trim benches),
 and the model in Icarus with the same sequence (``model/sweep_tb.sv``). It prints the
 difference of the untrimmed high-range transfer gain (row ``model_agreement``, at most 3 %, section 6).
 The controller's sequence runs with the model in ``ctrl_tb`` and with the transistors in bench

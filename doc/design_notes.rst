@@ -282,16 +282,22 @@ within a row better than they give absolute figures. The table lists every compa
      - 2 %, taken
    * - hr_trim (hr_error)
      - ss_cold
-     - ``reltol=1e-4``, ``reltol=3e-4 trtol=14`` with 3 periods to settle and 2 measured (5 and 5)
-     - 84 s, 43 s
-     - 0.124 %, 0.181 % (0.182 % with 5 and 5)
+     - ``reltol=1e-4``, ``reltol=3e-4`` with 3 periods to settle and 2 measured (5 and 5)
+     - 84 s, 46 s
+     - 0.124 %, 0.149 %
      - 0.2 %, taken
    * - hr_linearity (hr_nonlin)
      - tt
      - the same
-     - 84 s, 42 s
-     - 0.090 %, 0.090 % (0.085 % with 5 and 5)
+     - 84 s, 46 s
+     - 0.090 %, 0.109 % (ss_cold 0.120 %, 0.092 %, ff_hot 0.043 %, 0.088 %)
      - 0.05 %, taken
+   * - hr_trim, hr_linearity
+     - ss_cold, tt
+     - ``reltol=3e-4 trtol=14``, 3 and 2
+     - 84 s, 43 s
+     - 0.124 %, 0.181 %, and 0.090 %, 0.090 %
+     - within, but two linearity points stopped at ss_cold and ff_hot
    * - hr_rout (hr_rout)
      - tt, nominal devices
      - ``reltol=3e-4 trtol=14``
@@ -334,12 +340,42 @@ within a row better than they give absolute figures. The table lists every compa
      - 160 s, 105 s
      - 2.653 mW, 2.655 mW
      - 0.33 mW, taken
+   * - nol_gap (nol_gap_min, nol_edge, en_fall_overlap)
+     - tt
+     - 0.1 ns maximum step, 0.5 ns (0.2 ns: 228 s, the same figures)
+     - 289 s, 202 s
+     - 3.576 ns, 3.575 ns; 0.2676 ns, 0.2674 ns; 0.1105 V, 0.1106 V
+     - 0.2 ns, 0.1 ns, 0.03 V, taken
    * - scquad_arms (scquad_epsilon)
      - tt
      - ``reltol=1e-5``, ``reltol=1e-4``
      - 53 s, 50 s
      - 0.0052 %, 0.0027 %, arms 203.56 fF, 203.50 fF
      - 0.125 %, taken
+   * - scquad_arms (scquad_epsilon)
+     - tt
+     - 0.05 ns maximum step, 0.1 ns (at reltol 1e-4)
+     - 50 s, 10 s
+     - 0.0027 %, 0.064 % (ss_cold 0.010 %, 0.031 %, ff_hot 0.007 %, 0.078 %), arms 203.50 fF, 203.0 fF
+     - 0.125 %, taken
+   * - scquad_arms (scquad_epsilon, model_agreement)
+     - tt
+     - 0.2 ns and 0.5 ns maximum step
+     - 10 s, 3 s
+     - 1.04 %, and 0.045 % with the arms 0.9 % low
+     - not taken
+   * - hamp_step (step_hamp)
+     - tt
+     - 0.1 ns maximum step, 0.5 ns
+     - 131 s, 39 s (bench)
+     - 2.356 %, 2.359 %
+     - 1 %, taken
+   * - hamp_ac (pm_hamp)
+     - tt
+     - 20 points a decade, 10
+     - 92 s with other runs beside it, 69 s
+     - 71.78 deg, 71.72 deg
+     - 6 deg, taken
 
 The output resistance cannot take a looser step control. Its figure is the difference of two currents of
 about 1 uA that differ by 1.5 nA at nominal devices and 5.7 nA at the worst sample, and every setting
@@ -347,6 +383,12 @@ that was tried moved that difference by 0.2 nA or more. Per-period charges of th
 that the loop needs eight periods after the far end's step to come within 0.1 nA, so the ten periods
 stay. hr_rout already ran both electrode levels of a sample from one power-up, so its deck is unchanged.
 Its 20 samples are about 50 of the sign-off's CPU-minutes.
+
+The pair ``reltol=3e-4 trtol=14`` met both rules where it was compared, but in the first full run two of
+the nine linearity points stopped with a time step too small at VREF, at ss_cold and at ff_hot, so
+hr_nonlin had no value there. ``reltol=3e-4`` with the default ``trtol`` ran every point at all three
+corners and is the setting taken. The same pair with ``chgtol=1e-13``, and the channel bench with
+``xtrtol=14``, stopped the same way.
 
 The model's figure follows the transistor gain itself, which ``reltol=3e-4`` moves by 0.5 %, so the
 model keeps ``reltol=1e-4``. It now runs the point decks of hr_trim (five periods to settle and five
