@@ -52,14 +52,12 @@ class Range:
 # range a new input settles in four periods, but a 0.6 V step of the electrode's far end still moved the
 # current by 1.6 nA after five, so a point that keeps its input settles for ten.
 # Each setting is the fastest whose figure moved by less than a tenth of its row's limit (design note
-# 21). HIGH keeps reltol 1e-4 for the output resistance and the model, whose figures follow a current
-# itself, and ROUT measures three periods of it, because from the second period after EN on every
-# period carries the same charge within 0.02 %. TRIMMED serves the trim and linearity figures, where the
+# 21). HIGH keeps reltol 1e-4 and windows of five periods for the output resistance and the model,
+# whose figures follow a current itself. TRIMMED serves the trim and linearity figures, where the
 # looser step control shifts every current alike and the trim or the end-point line takes the shift out.
 # In the high range KLU gives the figures of the default solver to five digits, about 15 % sooner. In
 # the low range it took more than twice as long, so that range keeps the default.
 HIGH = Range("high", 10e6, True, 5, 10, 5, "method=gear reltol=1e-4 klu")
-ROUT = Range("rout", 10e6, True, 3, 10, 3, HIGH.options)
 TRIMMED = Range("trimmed", 10e6, True, 3, 10, 2, "method=gear reltol=3e-4 klu")
 LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-4")
 LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4")

@@ -82,7 +82,7 @@ def hr_rout(setting):
     # ELEC sits 1 kOhm * 1 uA plus the double layer's 0.2 V above the far end
     drop = FULL_SCALE * (RCT + 1e3)
     offsets = [-0.3 - drop, 0.3 - drop]
-    currents, elec = _corner_run(setting, [0.5, 0.5], sim.ROUT, ce_offsets=offsets, elec_ic=FULL_SCALE * RCT)
+    currents, elec = _corner_run(setting, [0.5, 0.5], sim.HIGH, ce_offsets=offsets, elec_ic=FULL_SCALE * RCT)
     rout, sign = trim.output_resistance(elec[0], currents[0], elec[1], currents[1], resolution=1e-12)
     return {"rout_mohm": rout, "rout_sign": sign, "elec_low_v": elec[0], "elec_high_v": elec[1]}
 
