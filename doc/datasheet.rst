@@ -161,9 +161,9 @@ charge. The table gives the figures.
      - Value
      - Source
    * - Charge into ELEC per volt of HOLD step, EN low
-     - 202.3 fF/V at tt (182.7 at ff_hot to 221.8 at ss_cold)
+     - 202.4 fF/V at tt (182.6 at ff_hot to 221.9 at ss_cold)
      - Extracted core, bench ``channel`` (``strobe_minus_ff``, the strobe of VREF - 0.5 V with EN low),
-       CI run of 3e47db7
+       CI run of 0728f5d
    * - Charge out of ELEC at the first CLK periods after a power-up with CLK stopped (tt, 3.3 V)
      - 0.33 pC
      - Schematic, review case V2 of ``doc/design_review.rst``
@@ -402,8 +402,8 @@ besides fillers (114 flip-flops) in 13,363 um2 of a 190 um square die. The figur
 
 The table gives every row of the specification's limits file and of the project's own, with its limit
 and its worst figure at each corner, over the temperatures and mismatch samples that the row runs there.
-It is written by ``scripts/results_table.py`` from the CI run of commit 3e47db7 named in ``README.md``
-(``.ci/run`` on a clean clone, 51 minutes, verdict ``SIGNOFF PASS gs_channel``). "Extracted core" means
+It is written by ``scripts/results_table.py`` from the CI run of commit 0728f5d named in ``README.md``
+(``.ci/run`` on a clean clone pinned to two cores, 89 minutes, verdict ``SIGNOFF PASS gs_channel``). "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout and the other blocks from
 their schematics. A dash marks a corner at which the row does not run.
 
@@ -417,26 +417,19 @@ their schematics. A dash marks a corner at which the row does not run.
      - ss_cold
      - ff_hot
      - Source
-   * - hr_error
-     - ``hr_trim.error_pct``
-     - <= 2 %
-     - 0.0908
-     - 0.1238
-     - 0.08729
-     - extracted core
-   * - hr_nonlin
-     - ``hr_linearity.nonlin_pct``
-     - <= 0.5 %
-     - 0.0899
-     - 0.1198
-     - 0.043
+   * - fa500
+     - ``lr100_trim.error_pct``
+     - <= 10 %
+     - 0
+     - -
+     - -
      - extracted core
    * - lr_error
      - ``lr_trim.error_pct``
      - <= 10 %
      - 0
-     - 0.09679
-     - 0.0953
+     - 0.2977
+     - 0.09451
      - extracted core
    * - hr_rout
      - ``hr_rout.rout_mohm``
@@ -444,6 +437,20 @@ their schematics. A dash marks a corner at which the row does not run.
      - 105.8
      - -
      - -
+     - extracted core
+   * - hr_nonlin
+     - ``hr_linearity.nonlin_pct``
+     - <= 0.5 %
+     - 0.1093
+     - 0.09152
+     - 0.08844
+     - extracted core
+   * - hr_error
+     - ``hr_trim.error_pct``
+     - <= 2 %
+     - 0.08499
+     - 0.1494
+     - 0.1142
      - extracted core
    * - hold_droop
      - ``hold.droop_mv``
@@ -462,17 +469,31 @@ their schematics. A dash marks a corner at which the row does not run.
    * - power
      - ``power.power_mw``
      - <= 3.3 mW
-     - 2.653
+     - 2.655
      - -
      - -
      - extracted core
-   * - fa500
-     - ``lr100_trim.error_pct``
-     - <= 10 %
-     - 0
+   * - function_tt
+     - ``channel.gain_err_pct``
+     - -5 to 5 %
+     - 0.9268
      - -
      - -
      - extracted core
+   * - function
+     - ``channel.gain_err_pct``
+     - -15 to 15 %
+     - 0.9268
+     - 10.09
+     - -8.42
+     - extracted core
+   * - model_agreement
+     - ``model.gain_err_pct``
+     - <= 3 %
+     - 0.3921
+     - 0.4366
+     - 0.0837
+     - model against extracted core
    * - loop_pole_hi
      - ``loop_dt.pole_hi``
      - <= 0.5
@@ -501,20 +522,6 @@ their schematics. A dash marks a corner at which the row does not run.
      - 3
      - 3
      - extracted core
-   * - function_tt
-     - ``channel.gain_err_pct``
-     - -5 to 5 %
-     - 1.141
-     - -
-     - -
-     - extracted core
-   * - function
-     - ``channel.gain_err_pct``
-     - -15 to 15 %
-     - 1.141
-     - 10.35
-     - -8.089
-     - extracted core
    * - pm_inbuf
      - ``inbuf_ac.pm_deg``
      - >= 60 deg
@@ -525,9 +532,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - pm_hamp
      - ``hamp_ac.pm_deg``
      - >= 60 deg
-     - 71.78
-     - 71.85
-     - 71.6
+     - 71.72
+     - 71.84
+     - 71.56
      - extracted core
    * - pm_guard
      - ``guard_ac.pm_deg``
@@ -543,13 +550,6 @@ their schematics. A dash marks a corner at which the row does not run.
      - 66.85
      - 63.67
      - schematic
-   * - model_agreement
-     - ``model.gain_err_pct``
-     - <= 3 %
-     - 0.6541
-     - 0.7545
-     - 0.5733
-     - model against extracted core
    * - ctrl_bench
      - ``ctrl_tb.failures``
      - <= 0
@@ -616,9 +616,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first
      - ``channel.first_err_pct``
      - <= 5 %
-     - 0.1969
-     - 0.1546
-     - 0.1329
+     - 0.1834
+     - 0.149
+     - 0.2041
      - extracted core
    * - en_park_low_lr
      - ``channel_lr.vo_pre_min_v``
@@ -637,9 +637,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first_lr
      - ``channel_lr.first_err_pct``
      - <= 20 %
-     - 2.368
-     - 12.01
-     - 8.352
+     - 1.388
+     - 10.77
+     - 8.759
      - extracted core
    * - step_inbuf
      - ``inbuf_ac.overshoot_pct``
@@ -651,9 +651,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - step_hamp
      - ``hamp_step.overshoot_pct``
      - <= 10 %
-     - 2.356
+     - 2.359
      - 2.091
-     - 2.675
+     - 2.678
      - extracted core
    * - step_guard
      - ``guard_ac.overshoot_pct``
@@ -683,6 +683,27 @@ their schematics. A dash marks a corner at which the row does not run.
      - 0.8813
      - 2.081
      - schematic
+   * - noise_hr
+     - ``noise.hr_pa``
+     - <= 1000 pA
+     - 103.1
+     - 99.89
+     - 141.6
+     - extracted core
+   * - noise_lr
+     - ``noise.lr_fa``
+     - <= 100 fA
+     - 9.634
+     - 9.217
+     - 11.22
+     - extracted core
+   * - noise_lr100
+     - ``noise.lr100_fa``
+     - <= 5 fA
+     - 3.799
+     - 3.627
+     - 4.159
+     - extracted core
 
 
 6.1 Output current noise
@@ -701,7 +722,8 @@ enters through gs_inbuf as a new value every 256 us, or every CLK period where t
 parts are uncorrelated and add in power over 0.1 to 10 Hz.
 
 The table gives the rms noise over 0.1 to 10 Hz with its parts. The figures come from
-``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38, with gs_hamp and
+``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38 (the CI run of 0728f5d
+reads the same), with gs_hamp and
 gs_scquad from their extracted layout and gs_inbuf and gs_bias from their schematics.
 
 .. list-table::
@@ -866,7 +888,7 @@ as one charge packet each CLK period, spread over the period, which settles towa
 the loop's per-period pole. With EN low no switched charge flows, but every step of VIN moves
 C_bridge * dV into ELEC. HOLD tracks DAC while SAMPLE is high and then keeps the value with its pedestal
 and its droop. GUARD and RBK follow ELEC with their offsets. The table lists the parameters with the
-values that bench ``model`` took from the block runs at tt in the CI run of 3e47db7.
+values that bench ``model`` took from the block runs at tt in the CI run of 0728f5d.
 
 .. list-table::
    :header-rows: 1
@@ -876,14 +898,16 @@ values that bench ``model`` took from the block runs at tt in the CI run of 3e47
      - Value at tt
      - Meaning and the block run that gives it
    * - C_ARM
-     - 203.6 fF
+     - 203.0 fF
      - Switched capacitance of arm C with its wiring, as ``scquad_arms`` measures it on the extracted quad
    * - C_BRIDGE
      - 202.5 fF
      - Bridge of arm C, from the same run
    * - C_RATIO
-     - 0.012 fF
-     - (Cb Cc - Ca Cd) / Cb, so that 1/Rout = f * C_RATIO
+     - -0.13 fF
+     - (Cb Cc - Ca Cd) / Cb, so that 1/Rout = f * C_RATIO. The arms match within the 0.06 % spread of
+       ``scquad_arms``, so this term is noise of that bench, and the model's Rout (-770 MOhm at 10 MHz)
+       is no figure of the channel, whose output resistance is row hr_rout
    * - POLE
      - 0.0033
      - Largest pole of the one-period map of the loop, as ``loop_dt`` computes it
@@ -968,7 +992,7 @@ scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_ch
 their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
-the CI run of 3e47db7 named in ``README.md``.
+the CI run of 0728f5d named in ``README.md``.
 
 .. list-table::
    :header-rows: 1

@@ -382,7 +382,15 @@ about 1 uA that differ by 1.5 nA at nominal devices and 5.7 nA at the worst samp
 that was tried moved that difference by 0.2 nA or more. Per-period charges of the nominal deck show
 that the loop needs eight periods after the far end's step to come within 0.1 nA, so the ten periods
 stay. hr_rout already ran both electrode levels of a sample from one power-up, so its deck is unchanged.
-Its 20 samples are about 50 of the sign-off's CPU-minutes.
+Windows of three periods moved the current difference of the nominal deck by 0.04 nA, which looked safe at the worst
+sample, but the full run of 65a23ee read 108.07 MOhm against 105.81 MOhm over the 20 samples, past a
+tenth of the limit, so hr_rout keeps windows of five periods. Its 20 samples are about 50 of the
+sign-off's CPU-minutes.
+
+The arms' 0.1 ns step lowers the switched capacitance that the model takes from ``scquad_arms`` by
+0.25 %, which moved model_agreement from 0.660 % to 0.392 % at tt in the same run. At ss_cold it read
+0.437 % against 0.754 % and at ff_hot 0.084 % against 0.573 %, both comparisons across the two changes
+of the model bench together.
 
 The pair ``reltol=3e-4 trtol=14`` met both rules where it was compared, but in the first full run two of
 the nine linearity points stopped with a time step too small at VREF, at ss_cold and at ff_hot, so
@@ -462,3 +470,164 @@ electrode on the chip sees the same. Without a double layer, ELEC, VO and GUARD 
 periods after EN through the shield and the guard driver's lag on a node held by 201 kOhm alone, and
 settled the current is 10 % high, because ELEC jumps 340 mV every period as the plates of arms C and D
 land on it. The datasheet therefore asks for at least 10 pF at ELEC (section 4.6).
+
+Four full runs of ``.ci/run`` on clean clones, HOME empty, followed these changes. The first (7c0c332,
+8 cores) exited 2 after 2232 s, because hr_nonlin had no value at ss_cold and ff_hot (above). Its run
+folders showed that ``make signoff`` had queued the drawn blocks one after another on a single job, so
+gs_nol's nol_gap at a 0.1 ns step held that queue for 25 minutes. The blocks now run beside the channel
+with a job for every four cores each, and nol_gap takes 0.5 ns. The second (0bcad03) was stopped after
+27 minutes to take the faster steps of ``scquad_arms`` and ``hamp_step``. The third (65a23ee, 8 cores)
+exited 0 in 1615 s with every configuration at SIGNOFF PASS, and its hr_rout moved the windows back
+to five periods. The fourth (0728f5d, pinned to two cores with ``taskset -c 0,1``) exited 0 in 5364 s (89 minutes),
+with every configuration at SIGNOFF PASS and all four planted faults caught.
+
+The table gives the run time of each bench's simulations at each corner in the fourth run, summed over
+its temperatures, samples and decks, from the file times of the run folders. Two cores carried up to
+nine simulations at once, so each time is longer than the CPU time of its runs by the load of that
+moment. Their sum of 330 minutes against the 179 CPU-minutes that the two cores gave over the run
+shows the size of that factor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Bench (configuration)
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+   * - bias_dc
+     - 0.0
+     - 0.0
+     - 0.0
+   * - channel
+     - 6.1
+     - 6.1
+     - 7.2
+   * - channel_lr
+     - 0.9
+     - 0.9
+     - 0.9
+   * - ctrl_flow
+     - 2.7
+     - -
+     - -
+   * - ctrl_reset
+     - 0.0
+     - -
+     - -
+   * - ctrl_tb
+     - 0.4
+     - -
+     - -
+   * - fault bridge_b_one_unit: build
+     - 0.4
+     - -
+     - -
+   * - fault bridge_b_one_unit: loop_dt
+     - 0.1
+     - 0.1
+     - 0.1
+   * - fault ctrl_en_before_strobe: ctrl_tb
+     - 0.3
+     - -
+     - -
+   * - fault ctrl_en_before_strobe: build
+     - 0.3
+     - -
+     - -
+   * - fault quad_on_hold: build
+     - 5.4
+     - -
+     - -
+   * - fault quad_on_hold: model
+     - 2.6
+     - 3.0
+     - 3.3
+   * - guard_ac
+     - 0.2
+     - 0.2
+     - 0.2
+   * - hamp_ac
+     - 2.2
+     - 2.0
+     - 2.0
+   * - hamp_step
+     - 0.4
+     - 0.4
+     - 0.5
+   * - hold
+     - 0.1
+     - 0.1
+     - 0.1
+   * - hr_linearity
+     - 14.4
+     - 16.6
+     - 15.3
+   * - hr_rout
+     - 54.8
+     - -
+     - -
+   * - hr_trim
+     - 5.9
+     - 4.7
+     - 5.0
+   * - inbuf_ac
+     - 0.5
+     - 0.6
+     - 0.6
+   * - loop_dt
+     - 0.1
+     - 0.1
+     - 0.1
+   * - lr100_trim
+     - 28.5
+     - -
+     - -
+   * - lr_trim
+     - 12.8
+     - 15.9
+     - 10.4
+   * - model
+     - 3.6
+     - 6.1
+     - 4.2
+   * - n_leak
+     - 0.0
+     - 0.0
+     - 0.0
+   * - noise
+     - 0.4
+     - 0.4
+     - 0.3
+   * - power
+     - 1.6
+     - -
+     - -
+   * - rbk_ac
+     - 1.0
+     - 1.1
+     - 1.0
+   * - rbk_trim
+     - 0.0
+     - 0.0
+     - 0.0
+   * - gs_hamp hamp_dc
+     - 1.1
+     - 0.8
+     - 0.1
+   * - gs_nol nol_gap
+     - 13.2
+     - 20.0
+     - 10.2
+   * - gs_scquad fault scquad_long_top_route: build
+     - 2.4
+     - -
+     - -
+   * - gs_scquad fault scquad_long_top_route: scquad_arms
+     - 1.2
+     - 1.0
+     - 1.3
+   * - gs_scquad scquad_arms
+     - 19.7
+     - 1.6
+     - 1.9

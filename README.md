@@ -7,8 +7,9 @@ capacitor, so the loop settles in one clock period. The Howland amplifier, the c
 non-overlap generator are drawn, and every channel bench simulates their extracted layout. The high range clocks the quad at 1 to 10 MHz
 (+-0.5 V gives +-1 uA at 10 MHz), the low range at 500 Hz (+-100 mV gives +-10 pA). The controller
 `rtl/gs_ctrl.sv` makes CLK, RANGE, SAMPLE and EN for eight channels from a 20 MHz master clock, and the
-real-number model `model/gs_channel.sv` stands for the channel in the chip's simulations. The datasheet is
-`doc/datasheet.rst`.
+real-number model `model/gs_channel.sv` stands for the channel in the chip's simulations. The output
+current noise is estimated from `.noise` with the sampled kT/C of the arms, and the high range keeps its
+trimmed accuracy down to a 10 pF double layer at the electrode. The datasheet is `doc/datasheet.rst`.
 
 ```
             SAMPLE                  P1..P2B, PC1..PC2B, PD1..PD2B  <- gs_nol <- CLK, EN (1.2 V logic)
@@ -32,37 +33,40 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 worst figure at each corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the
 temperatures and mismatch samples that a row runs at that corner. The table is written by
 `scripts/results_table.py` from `build/signoff/gs_channel/spec/values.csv` of `.ci/run` on a clean clone
-of commit ed05d0d (HOME empty, `../shared` beside it), which took 3823 s (64 minutes) on 8 cores and
-exited 0. Its figures equal, value for value, those of the same run on commit 3e47db7, which took 3061 s
-(51 minutes) and from which the tables were written; ed05d0d changed only documents and
-`signoff/pending`, and after it only this paragraph and the reason of `ci_time` changed. In it `signoff run signoff/gs_channel.toml` ended with the line `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
-The drawn blocks' configurations ended `gs_hamp`: SIGNOFF PASS gs_hamp, `gs_scquad`: SIGNOFF PASS gs_scquad, `gs_nol`: SIGNOFF PASS gs_nol. Only SIGNOFF PASS is a sign-off.
+of commit 0728f5d (HOME empty, `../shared` beside it) pinned to two cores with `taskset -c 0,1`, which
+exited 0 in 5364 s (89 minutes). In it `signoff run signoff/gs_channel.toml` ended with the line
+`SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
+three of its planted faults caught, and the drawn blocks' configurations ended SIGNOFF PASS gs_hamp,
+SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad. The same `.ci/run` on eight cores, on commit 65a23ee, exited 0 in 1615 s (27 minutes) with every
+configuration at SIGNOFF PASS. 0728f5d differs from it only in the windows of `hr_rout`, which went back
+from three periods to five (design note 21), and every other figure of the two runs is the same. Only
+SIGNOFF PASS is a sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row does not
-run. The run is over the 30-minute aim, and `signoff/pending` says why under `ci_time`.
+run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| hr_error | `hr_trim.error_pct` | <= 2 % | 0.0908 | 0.1238 | 0.08729 | extracted core |
-| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.0899 | 0.1198 | 0.043 | extracted core |
-| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.09679 | 0.0953 | extracted core |
+| fa500 | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | extracted core |
+| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.2977 | 0.09451 | extracted core |
 | hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 105.8 | - | - | extracted core |
+| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.1093 | 0.09152 | 0.08844 | extracted core |
+| hr_error | `hr_trim.error_pct` | <= 2 % | 0.08499 | 0.1494 | 0.1142 | extracted core |
 | hold_droop | `hold.droop_mv` | <= 1 mV | 0.004953 | 0.002684 | 0.07442 | schematic |
 | readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
-| power | `power.power_mw` | <= 3.3 mW | 2.653 | - | - | extracted core |
-| fa500 | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | extracted core |
+| power | `power.power_mw` | <= 3.3 mW | 2.655 | - | - | extracted core |
+| function_tt | `channel.gain_err_pct` | -5 to 5 % | 0.9268 | - | - | extracted core |
+| function | `channel.gain_err_pct` | -15 to 15 % | 0.9268 | 10.09 | -8.42 | extracted core |
+| model_agreement | `model.gain_err_pct` | <= 3 % | 0.3921 | 0.4366 | 0.0837 | model against extracted core |
 | loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.003256 | 0.001361 | 0.008652 | extracted core |
 | loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.003253 | 0.00137 | 0.008661 | extracted core |
 | loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 3 | 3 | 3 | extracted core |
 | loop_settle_lo | `loop_dt.settle_lo` | <= 10 periods | 3 | 3 | 3 | extracted core |
-| function_tt | `channel.gain_err_pct` | -5 to 5 % | 1.141 | - | - | extracted core |
-| function | `channel.gain_err_pct` | -15 to 15 % | 1.141 | 10.35 | -8.089 | extracted core |
 | pm_inbuf | `inbuf_ac.pm_deg` | >= 60 deg | 72.33 | 71.3 | 69.56 | schematic |
-| pm_hamp | `hamp_ac.pm_deg` | >= 60 deg | 71.78 | 71.85 | 71.6 | extracted core |
+| pm_hamp | `hamp_ac.pm_deg` | >= 60 deg | 71.72 | 71.84 | 71.56 | extracted core |
 | pm_guard | `guard_ac.pm_deg` | >= 60 deg | 86.68 | 86.82 | 86.55 | schematic |
 | pm_rbk | `rbk_ac.pm_deg` | >= 60 deg | 65.61 | 66.85 | 63.67 | schematic |
-| model_agreement | `model.gain_err_pct` | <= 3 % | 0.6541 | 0.7545 | 0.5733 | model against extracted core |
 | ctrl_bench | `ctrl_tb.failures` | <= 0 | 0 | - | - | RTL in Icarus |
 | ctrl_reset | `ctrl_reset.unknown_outputs` | <= 0 | 0 | - | - | RTL in Icarus |
 | ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | 21.25 | - | - | routed controller |
@@ -72,16 +76,19 @@ run. The run is over the 30-minute aim, and `signoff/pending` says why under `ci
 | en_park_high | `channel.vo_pre_max_v` | <= 2.6 V | 1.663 | 1.515 | 1.812 | extracted core |
 | en_rail | `channel.rail_ns` | <= 10 ns | 0 | 0 | 0 | extracted core |
 | en_after_strobe | `channel.en_before_strobe` | <= 0 | 0 | 0 | 0 | extracted core |
-| en_first | `channel.first_err_pct` | <= 5 % | 0.1969 | 0.1546 | 0.1329 | extracted core |
+| en_first | `channel.first_err_pct` | <= 5 % | 0.1834 | 0.149 | 0.2041 | extracted core |
 | en_park_low_lr | `channel_lr.vo_pre_min_v` | >= 0.4 V | 1.648 | 1.498 | 1.798 | extracted core |
 | en_park_high_lr | `channel_lr.vo_pre_max_v` | <= 2.6 V | 1.738 | 1.552 | 1.869 | extracted core |
-| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 2.368 | 12.01 | 8.352 | extracted core |
+| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 1.388 | 10.77 | 8.759 | extracted core |
 | step_inbuf | `inbuf_ac.overshoot_pct` | <= 10 % | 0.03203 | 0.01201 | 0.06605 | schematic |
-| step_hamp | `hamp_step.overshoot_pct` | <= 10 % | 2.356 | 2.091 | 2.675 | extracted core |
+| step_hamp | `hamp_step.overshoot_pct` | <= 10 % | 2.359 | 2.091 | 2.678 | extracted core |
 | step_guard | `guard_ac.overshoot_pct` | <= 10 % | 0 | 0 | 0 | schematic |
 | step_rbk | `rbk_ac.overshoot_pct` | <= 10 % | 2.298 | 1.37 | 3.989 | schematic |
 | n_idle | `n_leak.idle_s` | >= 0.2 s | 8.017 | 10.36 | 0.5327 | extracted core |
 | bias_outputs | `bias_dc.dev_pct` | <= 5 % | 0.8805 | 0.8813 | 2.081 | schematic |
+| noise_hr | `noise.hr_pa` | <= 1000 pA | 103.1 | 99.89 | 141.6 | extracted core |
+| noise_lr | `noise.lr_fa` | <= 100 fA | 9.634 | 9.217 | 11.22 | extracted core |
+| noise_lr100 | `noise.lr100_fa` | <= 5 fA | 3.799 | 3.627 | 4.159 | extracted core |
 
 
 The drawn blocks' own configurations gave the figures below in the same run, on the extracted layout.
@@ -89,8 +96,8 @@ The drawn blocks' own configurations gave the figures below in the same run, on 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | `gs_hamp` (7651 um2) | `hamp_dc.a0_db` | >= 80 dB | 98.8 | 99.6 | 95.9 |
-| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.005 | 0.003 | 0.038 |
-| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.396 (worst; least 0.025) | - | - |
+| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.064 | 0.031 | 0.078 |
+| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.429 (worst; least 0.018) | - | - |
 | `gs_nol` (4502 um2) | `nol_gap.gap_min_ns` | >= 2 ns | 3.58 | 4.00 | 3.43 |
 | `gs_nol` | `nol_gap.gap_max_ns` | <= 5 ns | 3.66 | 4.11 | 3.51 |
 | `gs_nol` | `nol_gap.edge_ns` | <= 1 ns | 0.27 | 0.33 | 0.24 |
@@ -102,12 +109,15 @@ the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `a
 `signoff/gs_channel.toml` were caught (`bridge_b_one_unit` by `loop_pole_hi`, `ctrl_en_before_strobe` by
 `ctrl_bench`, `quad_on_hold` by `model_agreement`), and that of `gs_scquad` by `scquad_epsilon`.
 
-The untrimmed gain of `channel` reads 1.14 % at tt. Under the stricter step control that ngspice sets
-for decks with XSPICE devices it read 1.51 % in the earlier CI run, and the difference of about 0.4 % is
-the numerical uncertainty of an untrimmed gain (design notes 15 and 20). The trim, linearity and model
-benches now run each point from its own power-up with the electrode's double layer at its steady value,
-so `hr_nonlin` reads 0.090 % at tt against 0.135 % with the points strung in one run. `signoff/pending`
-holds only `ci_time`.
+The sign-off's step control follows each row's limit (design note 21). The trim and linearity decks
+run at `reltol=3e-4`, which shifts every current alike, and the trim or the end-point line takes the
+shift out, so `hr_error` and `hr_nonlin` moved by 0.03 and 0.02 % against the earlier settings. The low
+range runs at ngspice's default current and charge tolerances, which moved `lr_error` at ss_cold from
+0.10 to 0.30 % against a limit of 10 %. `hr_rout` and `model` keep `reltol=1e-4`, because their figures
+follow a current itself. The untrimmed gain of `channel` reads 0.93 % at tt against 1.14 % at
+`reltol=1e-4`. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
+ngspice has no periodic noise analysis (datasheet section 6.1). `signoff/pending` holds only the parts of the
+eight-channel array, which are not yet built.
 
 ## Use
 
