@@ -37,10 +37,9 @@ of commit 0728f5d (HOME empty, `../shared` beside it) pinned to two cores with `
 exited 0 in 5364 s (89 minutes). In it `signoff run signoff/gs_channel.toml` ended with the line
 `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
 three of its planted faults caught, and the drawn blocks' configurations ended SIGNOFF PASS gs_hamp,
-SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad. The same `.ci/run` on eight cores, on commit 65a23ee, exited 0 in 1615 s (27 minutes) with every
-configuration at SIGNOFF PASS. 0728f5d differs from it only in the windows of `hr_rout`, which went back
-from three periods to five (design note 21), and every other figure of the two runs is the same. Only
-SIGNOFF PASS is a sign-off.
+SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad. The same `.ci/run` on all eight cores, on a clean clone of commit 24037db (0728f5d with
+only documents and `signoff/pending` changed), exited 0 in 1554 s (26 minutes) with every configuration
+at SIGNOFF PASS and the same figures. Only SIGNOFF PASS is a sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row does not
