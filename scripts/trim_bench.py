@@ -144,6 +144,42 @@ def rbk_trim(setting):
     return {"error_mv": trim.trimmed_line_error(trim_in, trim_out, inputs, outputs) * 1e3}
 
 
+def rbk_mux_deck(header, netlist, vdd, vddd):
+    """The readback sweep read on the line behind a selected gate of gs_rbkmux, the other seven
+    inputs at the two ends of the swing."""
+    low, high = vdd / 2 - 1, vdd / 2 + 1
+    step = (high - low) / (RBK_POINTS - 1)
+    others = " ".join("other_high" if channel % 2 else "other_low" for channel in range(1, 8))
+    lines = ["* readback sweep through the multiplexer", header, f'.include "{netlist}"',
+             f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vddd}",
+             "Ibias vdda ibias 5u", "Ribias vdda ibias 100meg", "Cibias vdda ibias 1p",
+             "Xbias ibias vddd ib_inbuf ib_hamp ib_guard ib_rbk vdda vddd 0 gs_bias",
+             "Vin in_src 0 0", "Rin in_src in 1k",
+             "Xrbk in rbk0 rbk0 ib_rbk vdda 0 gs_rbk",
+             f"Vother_low other_low 0 {low:.9g}", f"Vother_high other_high 0 {high:.9g}",
+             f"Xmux rbk0 {others} vddd 0 0 0 0 0 0 0 line vdda vddd 0 gs_rbkmux", "Cline line 0 10p",
+             f".dc Vin {low:.9g} {high + step / 2:.9g} {step:.9g}", ".control", "run"]
+    for index in range(RBK_POINTS):
+        lines += [f"let out_{index} = v(line)[{index}]", f"let in_{index} = v(in_src)[{index}]",
+                  f'echo "out_{index} = $&out_{index}"', f'echo "in_{index} = $&in_{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _rbk_mux_run(name, header, setting, vdd, vddd):
+    text = sim.run(name, rbk_mux_deck(header, setting["netlist"], vdd, vddd), setting["folder"])
+    names = [f"in_{index}" for index in range(RBK_POINTS)] + [f"out_{index}" for index in range(RBK_POINTS)]
+    values = read_values(text, names)
+    return values[:RBK_POINTS], values[RBK_POINTS:]
+
+
+def rbk_mux_trim(setting):
+    """rbk_trim with the reading taken on the multiplexer's line."""
+    trim_in, trim_out = _rbk_mux_run("mux_trim", setting["trim_header"], setting, sim.TRIM_VDD, sim.TRIM_VDDD)
+    inputs, outputs = _rbk_mux_run("mux_corner", setting["header"], setting, setting["vdd"], setting["vddd"])
+    return {"error_mv": trim.trimmed_line_error(trim_in, trim_out, inputs, outputs) * 1e3}
+
+
 BENCHES = {"hr_trim": hr_trim, "hr_linearity": hr_linearity, "hr_rout": hr_rout, "lr_trim": lr_trim,
            "lr100_trim": lr100_trim, "rbk_trim": rbk_trim}
 
