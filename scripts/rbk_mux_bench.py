@@ -231,15 +231,15 @@ def pm_deck(header, netlist, vdd, vddd):
 
 
 def leak_deck(header, netlist, vdd, vddd):
-    """RBK held at one end of its swing, channel 0 selected at the same level, the other seven at the
-    other end, and the reverse."""
+    """RBK held at one end of its swing with every gate off and the eight inputs at the other end, then
+    the reverse. Eight off gates bound the seven that leak onto a selected line."""
     low, high = 0.3, vdd - 0.3
     lines = ["* readback multiplexer leakage onto the line", header, f'.include "{netlist}"',
-             f"Vmux_a   vdda_mux 0 {vdd}", f"Vmux_d   vddd_mux 0 {vddd}", f"Vsel sel 0 {vddd}",
-             f"Vline line 0 {low:.9g}", f"Vrbk0 rbk0 0 {low:.9g}", f"Vother other 0 {high:.9g}",
-             _mux("Xmux", ["rbk0"] + ["other"] * (CHANNELS - 1), ["sel"] + ["0"] * (CHANNELS - 1), "line"),
+             f"Vmux_a   vdda_mux 0 {vdd}", f"Vmux_d   vddd_mux 0 {vddd}",
+             f"Vline line 0 {low:.9g}", f"Vother other 0 {high:.9g}",
+             _mux("Xmux", ["other"] * CHANNELS, ["0"] * CHANNELS, "line"),
              ".control", "op", "let leak = -i(vline)", 'echo "leak_low = $&leak"',
-             f"alter Vline dc = {high:.9g}", f"alter Vrbk0 dc = {high:.9g}", f"alter Vother dc = {low:.9g}",
+             f"alter Vline dc = {high:.9g}", f"alter Vother dc = {low:.9g}",
              "op", "let leak = -i(vline)", 'echo "leak_high = $&leak"', ".endc", ".end", ""]
     return "\n".join(lines)
 
