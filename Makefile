@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    := $(patsubst layout/%.py,%,$(wildcard layout/gs_*.py))
 GDS      := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: sim test unit signoff layout pictures crossings sweeps electrode
+.PHONY: sim test unit signoff layout pictures crossings sweeps electrode array_corners
 
 # whole channel at the typical corner, on the extracted core
 sim: layout
@@ -44,6 +44,10 @@ sweeps: layout
 electrode: layout
 	$(PYTHON) scripts/electrode_record.py
 	$(PYTHON) scripts/plot_curves.py electrode
+
+# eight-channel array at ss_cold and ff_hot, both at once, outside CI
+array_corners: layout
+	$(PYTHON) scripts/array_record.py
 
 # what CI runs
 test: unit layout signoff

@@ -28,14 +28,14 @@ COLUMNS = ["corner", "cdl_pf", "plus_ua", "minus_ua", "elec_plus_v", "elec_minus
            "trimmed_plus_pct", "trimmed_minus_pct"]
 
 
-def simulate(corner, collect=False):
-    """Runs the bench at one corner; returns its output folder and the command as the record names it."""
-    out = OUT / f"{BENCH}_{corner}"
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "2", "--out", str(out)]
+def simulate(corner, collect=False, config=CONFIG, bench=BENCH, jobs=2, base=OUT):
+    """Runs a bench at one corner; returns its output folder and the command as the record names it."""
+    out = base / f"{bench}_{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     if not collect:
-        (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+        (ROOT / base).mkdir(parents=True, exist_ok=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (ROOT / OUT / f"{BENCH}_{corner}.out").write_text(done.stdout + done.stderr)
+        (ROOT / base / f"{bench}_{corner}.out").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise MeasurementError(f"{' '.join(command)}: exit {done.returncode}, see {out}.out")
     return ROOT / out, " ".join(command[1:])
