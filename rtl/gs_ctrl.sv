@@ -1,8 +1,12 @@
 // -----------------------------------------------------------------------------------------------------
-// gs_ctrl.sv   Clock, strobe and enable controller of the channels
+// gs_ctrl.sv   Clock, slot and enable controller of the channels
 // -----------------------------------------------------------------------------------------------------
 module gs_ctrl #(
-  parameter int FRAME_CYCLES = 5120
+  parameter int SLOT_CYCLES         = 640,
+  parameter int LEAD_CYCLES         = 40,
+  parameter int STROBE_CYCLES       = 20,
+  parameter int GAP_CYCLES          = 2,
+  parameter int CONVERT_LEAD_CYCLES = 20
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,13 +15,15 @@ module gs_ctrl #(
   input  logic [7:0] chan_on,
   output logic       clk_sc,
   output logic       range_hi,
+  output logic [2:0] slot,
   output logic [7:0] sample,
+  output logic [7:0] rsel,
+  output logic       convert,
   output logic [7:0] en
 );
 
-  localparam int SLOT_CYCLES   = FRAME_CYCLES / 8;
-  localparam int STROBE_CYCLES = 20;
   localparam int SLOT_WIDTH    = $clog2(SLOT_CYCLES);
+  localparam int CONVERT_AT    = SLOT_CYCLES - CONVERT_LEAD_CYCLES;
   localparam int HALF_WIDTH    = 17;
   localparam int HALF_500HZ    = 20000;
   localparam int HALF_100HZ    = 100000;
@@ -35,6 +41,20 @@ module gs_ctrl #(
   localparam logic [1:0] READY  = 2'd3;
 
   // ===================================================================================================
+  // Parameter rules
+  // ===================================================================================================
+  // The line needs a lead after SLOT moves, the strobe ends before CONVERT, and CONVERT lies inside RSEL
+  if (LEAD_CYCLES < 1 || STROBE_CYCLES < 1 || GAP_CYCLES < 1) begin : bad_lengths
+    $error("gs_ctrl: LEAD_CYCLES, STROBE_CYCLES and GAP_CYCLES must each be at least 1");
+  end
+  if (LEAD_CYCLES + STROBE_CYCLES > CONVERT_AT) begin : bad_strobe
+    $error("gs_ctrl: the strobe must end by the convert point, SLOT_CYCLES - CONVERT_LEAD_CYCLES");
+  end
+  if (CONVERT_LEAD_CYCLES < GAP_CYCLES + 1) begin : bad_convert
+    $error("gs_ctrl: CONVERT must lie inside RSEL, so CONVERT_LEAD_CYCLES must exceed GAP_CYCLES");
+  end
+
+  // ===================================================================================================
   // Reset synchronizer
   // ===================================================================================================
   logic [1:0] reset_sync;
@@ -47,31 +67,51 @@ module gs_ctrl #(
   assign reset_n = reset_sync[1];
 
   // ===================================================================================================
-  // Strobe sequencer
+  // Slot sequencer
   // ===================================================================================================
+  // Every slot output is registered from the same count, so all of them lag it by exactly one cycle.
   logic [SLOT_WIDTH-1:0] slot_count;
-  logic [2:0]            slot;
+  logic [2:0]            slot_index;
   logic [7:0]            sample_next;
+  logic [7:0]            rsel_next;
+  logic                  strobe_window;
+  logic                  select_window;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       slot_count <= '0;
-      slot       <= '0;
+      slot_index <= '0;
     end else if (slot_count == SLOT_WIDTH'(SLOT_CYCLES - 1)) begin
       slot_count <= '0;
-      slot       <= slot + 3'd1;
+      slot_index <= slot_index + 3'd1;
     end else begin
       slot_count <= slot_count + 1'b1;
     end
 
+  assign strobe_window = slot_count >= SLOT_WIDTH'(LEAD_CYCLES) &&
+                         slot_count <  SLOT_WIDTH'(LEAD_CYCLES + STROBE_CYCLES);
+  assign select_window = slot_count >= SLOT_WIDTH'(GAP_CYCLES) &&
+                         slot_count <  SLOT_WIDTH'(SLOT_CYCLES - GAP_CYCLES);
+
   always_comb begin
     sample_next = '0;
-    if (slot_count < SLOT_WIDTH'(STROBE_CYCLES)) sample_next[slot] = 1'b1;
+    rsel_next   = '0;
+    sample_next[slot_index] = strobe_window;
+    rsel_next[slot_index]   = select_window;
   end
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) sample <= '0;
-    else          sample <= sample_next;
+    if (!reset_n) begin
+      slot    <= '0;
+      sample  <= '0;
+      rsel    <= '0;
+      convert <= 1'b0;
+    end else begin
+      slot    <= slot_index;
+      sample  <= sample_next;
+      rsel    <= rsel_next;
+      convert <= slot_count == SLOT_WIDTH'(CONVERT_AT);
+    end
 
   // ===================================================================================================
   // Division request

@@ -5,7 +5,7 @@
 
 module ctrl_reset;
 
-  localparam int    OUTPUT_BITS   = 18;
+  localparam int    OUTPUT_BITS   = 30;
   localparam int    RUN_CYCLES    = 12000;
   localparam int    EPISODES      = 6;
   localparam real   HALF_PERIOD   = 25.0;
@@ -17,14 +17,17 @@ module ctrl_reset;
   logic [7:0] chan_on = 8'h00;
   logic       clk_sc;
   logic       range_hi;
+  logic [2:0] slot;
   logic [7:0] sample;
+  logic [7:0] rsel;
+  logic       convert;
   logic [7:0] en;
 
   gs_ctrl dut (.*);
 
   // Every output bit in one vector
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {clk_sc, range_hi, sample, en};
+  assign outputs = {clk_sc, range_hi, slot, sample, rsel, convert, en};
 
   // Input states held during reset
   logic [1:0] range_states [EPISODES] = '{2'd0, 2'd1, 2'd2, 2'd3, 2'd0, 2'd1};

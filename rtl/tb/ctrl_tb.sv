@@ -10,10 +10,14 @@ module ctrl_tb;
   // ===================================================================================================
   localparam real MASTER_NS       = 50.0;
   localparam real MASTER_HZ       = 20e6;
-  localparam int  FRAME_CYCLES    = 5120;
-  localparam int  SLOT_CYCLES     = FRAME_CYCLES / 8;
+  localparam int  SLOT_CYCLES     = 640;
+  localparam int  FRAME_CYCLES    = 8 * SLOT_CYCLES;
+  localparam int  LEAD_CYCLES     = 40;
   localparam int  STROBE_CYCLES   = 20;
-  localparam int  DAC_LEAD_CYCLES = 100;
+  localparam int  GAP_CYCLES      = 2;
+  localparam int  CONVERT_LEAD    = 20;
+  localparam int  CONVERT_AT      = SLOT_CYCLES - CONVERT_LEAD;
+  localparam int  DAC_SETTLE      = 30;   // cycles, inside the lead
   localparam int  HISTORY         = 256;
   localparam int  MAX_PRINTED     = 500;
 
@@ -55,10 +59,19 @@ module ctrl_tb;
   logic [7:0] chan_on = 8'h00;
   logic       clk_sc;
   logic       range_hi;
+  logic [2:0] slot;
   logic [7:0] sample;
+  logic [7:0] rsel;
+  logic       convert;
   logic [7:0] en;
 
-  gs_ctrl #(.FRAME_CYCLES(FRAME_CYCLES)) dut (.*);
+  gs_ctrl #(
+    .SLOT_CYCLES         (SLOT_CYCLES),
+    .LEAD_CYCLES         (LEAD_CYCLES),
+    .STROBE_CYCLES       (STROBE_CYCLES),
+    .GAP_CYCLES          (GAP_CYCLES),
+    .CONVERT_LEAD_CYCLES (CONVERT_LEAD)
+  ) dut (.*);
 
   always #(MASTER_NS / 2.0) clk = ~clk;
 
@@ -128,13 +141,22 @@ module ctrl_tb;
   localparam int CHECK_OFF_CURRENT  = 15;
   localparam int CHECK_RESERVED     = 16;
   localparam int CHECK_KNOWN        = 17;
-  localparam int CHECKS             = 18;
+  localparam int CHECK_SLOT_ORDER   = 18;
+  localparam int CHECK_SLOT_LENGTH  = 19;
+  localparam int CHECK_RSEL_ONE_HOT = 20;
+  localparam int CHECK_RSEL_EDGES   = 21;
+  localparam int CHECK_RSEL_GAP     = 22;
+  localparam int CHECK_CONVERT      = 23;
+  localparam int CHECK_CONVERT_ONCE = 24;
+  localparam int CHECKS             = 25;
 
   string check_name [CHECKS] = '{
     "one-hot SAMPLE", "first strobe after reset", "strobe slot", "strobe width", "strobe repeat",
     "CLK phase length", "CLK rate", "EN rise", "EN delay", "EN after strobe",
     "EN drop at range change", "EN drop with chan_on", "range change landing", "RANGE pin",
-    "current sign and size", "current with EN low", "reserved range", "known outputs"};
+    "current sign and size", "current with EN low", "reserved range", "known outputs",
+    "SLOT order", "SLOT length", "one-hot RSEL", "RSEL edges", "RSEL break before make",
+    "CONVERT position", "CONVERT once a slot"};
 
   int failures = 0;
   int runs [CHECKS];
@@ -171,6 +193,12 @@ module ctrl_tb;
   bit     prompt_reported = 1'b0;
   logic [7:0] off_watch = '0;
   bit     dac_due = 1'b1;
+  longint dac_settled = 0;
+  longint slot_change = -1;
+  longint rsel_rise = -1;
+  longint rsel_fall = -1;
+  longint convert_rise = -1;
+  int     converts_in_slot = 0;
   int     phases_in_force = 0;
   int     en_falls = 0;
   int     landings = 0;
@@ -178,7 +206,10 @@ module ctrl_tb;
   real    delay_min, delay_max;
   int     delay_count = 0;
 
+  logic [2:0] slot_last = '0;
   logic [7:0] sample_last = '0;
+  logic [7:0] rsel_last = '0;
+  logic       convert_last = 1'b0;
   logic [7:0] en_last = '0;
   logic       clk_sc_last = 1'b0;
   logic       range_hi_last = 1'b0;
@@ -293,22 +324,101 @@ module ctrl_tb;
     end
   endtask
 
+  // The DAC follows SLOT, and the line keeps the previous channel's level until it has settled
   task automatic update_dac();
-    int index;
-    index = 0;
-    if (origin_cycle >= 0 && cycle + DAC_LEAD_CYCLES >= origin_cycle)
-      index = ((cycle - origin_cycle + DAC_LEAD_CYCLES) / SLOT_CYCLES) % 8;
-    dac     = VREF + level[index];
+    dac     = VREF + level[slot];
     dac_due = 1'b0;
+  endtask
+
+  // slot 0 of the first frame starts within 4 cycles of the reset release
+  task automatic note_origin(input longint at);
+    if (origin_cycle >= 0) return;
+    origin_cycle = at;
+    if (at <= release_cycle || at - release_cycle > 4)
+      fail($sformatf("first slot started %0d cycles after reset release", at - release_cycle));
+  endtask
+
+  function automatic longint frame_position();
+    frame_position = (origin_cycle < 0) ? -1 : (cycle - origin_cycle) % FRAME_CYCLES;
+  endfunction
+
+  task automatic check_slot();
+    runs[CHECK_SLOT_ORDER]++;
+    if (slot !== slot_last + 3'd1)
+      fail($sformatf("SLOT went from %0d to %0d", slot_last, slot));
+    if (frame_position() != slot * SLOT_CYCLES)
+      fail($sformatf("SLOT %0d started outside its place in the frame", slot));
+
+    runs[CHECK_SLOT_LENGTH]++;
+    if (origin_cycle < 0 || cycle - (slot_change < 0 ? origin_cycle : slot_change) != SLOT_CYCLES)
+      fail($sformatf("slot %0d lasted %0d cycles", slot_last, slot_change < 0 ? -1 : cycle - slot_change));
+    slot_change = cycle;
+    dac_settled = cycle + DAC_SETTLE;
+
+    runs[CHECK_CONVERT_ONCE]++;
+    if (converts_in_slot != 1)
+      fail($sformatf("slot %0d held %0d CONVERT pulses", slot_last, converts_in_slot));
+    converts_in_slot = 0;
+  endtask
+
+  task automatic check_rsel();
+    runs[CHECK_RSEL_ONE_HOT]++;
+    if ($countones(rsel) > 1) fail($sformatf("RSEL is %b, not one-hot", rsel));
+    if (rsel != 0 && rsel != 8'(1) << slot) fail($sformatf("RSEL is %b in slot %0d", rsel, slot));
+
+    for (int k = 0; k < 8; k++) begin
+      if (rsel[k] && !rsel_last[k]) begin
+        if (k == 0) note_origin(cycle - GAP_CYCLES);
+        runs[CHECK_RSEL_EDGES]++;
+        if (frame_position() != k * SLOT_CYCLES + GAP_CYCLES)
+          fail($sformatf("RSEL[%0d] rose outside its slot less the gap", k));
+        if (rsel_fall >= 0) begin
+          runs[CHECK_RSEL_GAP]++;
+          if (cycle - rsel_fall != 2 * GAP_CYCLES)
+            fail($sformatf("RSEL[%0d] rose %0d cycles after the last RSEL fell", k, cycle - rsel_fall));
+        end
+        rsel_rise = cycle;
+      end
+      if (!rsel[k] && rsel_last[k]) begin
+        runs[CHECK_RSEL_EDGES]++;
+        if (frame_position() != (k + 1) * SLOT_CYCLES - GAP_CYCLES)
+          fail($sformatf("RSEL[%0d] fell outside its slot less the gap", k));
+        if (rsel_rise < 0 || cycle - rsel_rise != SLOT_CYCLES - 2 * GAP_CYCLES)
+          fail($sformatf("RSEL[%0d] lasted %0d cycles", k, rsel_rise < 0 ? -1 : cycle - rsel_rise));
+        rsel_fall = cycle;
+      end
+    end
+  endtask
+
+  // CONVERT samples RBK inside RSEL of its own slot, after the strobe
+  task automatic check_convert();
+    runs[CHECK_CONVERT]++;
+    if (convert) begin
+      if (frame_position() != slot * SLOT_CYCLES + CONVERT_AT)
+        fail($sformatf("CONVERT in slot %0d outside its place", slot));
+      if (rsel !== 8'(1) << slot || sample !== 8'h00)
+        fail($sformatf("CONVERT in slot %0d with RSEL %b and SAMPLE %b", slot, rsel, sample));
+      convert_rise = cycle;
+      converts_in_slot++;
+    end else if (convert_rise < 0 || cycle - convert_rise != 1) begin
+      fail($sformatf("CONVERT lasted %0d cycles", convert_rise < 0 ? -1 : cycle - convert_rise));
+    end
   endtask
 
   always @(negedge clk) if (release_cycle >= 0) begin : monitor
     bit toggled;
 
-    if ({clk_sc, range_hi, sample, en} !== {clk_sc_last, range_hi_last, sample_last, en_last}) begin
+    if ({clk_sc, range_hi, slot, sample, rsel, convert, en} !==
+        {clk_sc_last, range_hi_last, slot_last, sample_last, rsel_last, convert_last, en_last}) begin
       runs[CHECK_KNOWN]++;
-      if ((^{clk_sc, range_hi, sample, en}) === 1'bx)
-        fail($sformatf("an output is X or Z: %b %b %b %b", clk_sc, range_hi, sample, en));
+      if ((^{clk_sc, range_hi, slot, sample, rsel, convert, en}) === 1'bx)
+        fail($sformatf("an output is X or Z: %b %b %b %b %b %b %b", clk_sc, range_hi, slot, sample, rsel,
+                       convert, en));
+
+      // slots, readback selects and conversions
+      if (rsel != rsel_last) check_rsel();
+      if (slot != slot_last) check_slot();
+      if (convert != convert_last) check_convert();
 
       // strobes
       if (sample != sample_last) begin
@@ -316,16 +426,17 @@ module ctrl_tb;
         if ($countones(sample) > 1) fail($sformatf("SAMPLE is %b, not one-hot", sample));
         for (int k = 0; k < 8; k++) begin
           if (sample[k] && !sample_last[k]) begin
-            if (origin_cycle < 0 && k == 0) begin
-              origin_cycle = cycle;
-              dac_due      = 1'b1;
+            if (k == 0 && runs[CHECK_FIRST_STROBE] == 0) begin
+              note_origin(cycle - LEAD_CYCLES);
               runs[CHECK_FIRST_STROBE]++;
-              if (cycle - release_cycle > 4)
+              if (cycle - release_cycle > 4 + LEAD_CYCLES)
                 fail($sformatf("first strobe %0d cycles after reset release", cycle - release_cycle));
             end
             runs[CHECK_SLOT]++;
-            if (origin_cycle < 0 || (cycle - origin_cycle) % FRAME_CYCLES != k * SLOT_CYCLES)
-              fail($sformatf("strobe of channel %0d outside its slot", k));
+            if (frame_position() != k * SLOT_CYCLES + LEAD_CYCLES)
+              fail($sformatf("strobe of channel %0d outside its place in the slot", k));
+            if (slot !== k || cycle < dac_settled)
+              fail($sformatf("strobe of channel %0d in slot %0d before the DAC line settled", k, slot));
             if (last_rise[k] >= 0) begin
               runs[CHECK_REPEAT]++;
               if (cycle - last_rise[k] != FRAME_CYCLES)
@@ -361,7 +472,10 @@ module ctrl_tb;
 
       if (range_hi !== range_hi_last) check_range_pin(toggled);
 
+      slot_last     = slot;
       sample_last   = sample;
+      rsel_last     = rsel;
+      convert_last  = convert;
       en_last       = en;
       clk_sc_last   = clk_sc;
       range_hi_last = range_hi;
@@ -381,9 +495,8 @@ module ctrl_tb;
       prompt_reported = 1'b1;
     end
 
-    // the DAC moves to the next channel ahead of its slot
-    if (dac_due || (origin_cycle >= 0 && (cycle - origin_cycle + DAC_LEAD_CYCLES) % SLOT_CYCLES == 0))
-      update_dac();
+    // the line reaches the new level DAC_SETTLE cycles after SLOT moved
+    if (cycle >= dac_settled && (dac_due || cycle == dac_settled)) update_dac();
   end
 
   // ===================================================================================================
