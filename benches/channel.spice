@@ -18,9 +18,10 @@ Edac     dac_src  dac_offset vdda 0 0.5
 Vdac     dac_offset 0 pwl(0 0.5 6.3u 0.5 6.301u -0.5)
 
 * controller inputs: 20 MHz master clock, reset, division request
-* Reset is released at 2.41 us, so the first strobe of channel 0 runs from 2.55 us and the second, one
-* 160-cycle frame later, from 10.55 us. The request asks for N = 2 at 6.01 us and for N = 1 again
-* after the change has landed at 6.1 us, so EN falls at 6.05 us and rises only after the second strobe.
+* Reset is released at 2.41 us, so slot 0 starts at 2.55 us, CLK at 2.6 us, and the first strobe of
+* channel 0 runs from 2.7 to 3.45 us, the second, one 160-cycle frame later, from 10.7 to 11.45 us.
+* The request asks for N = 2 at 6.01 us and for N = 1 again after the change has landed at 6.1 us, so
+* EN falls at 6.05 us and rises only after the second strobe.
 Vmaster  master   0 pulse(0 1 0 1n 1n 24n 50n)
 Vrst_n   rst_n    0 pwl(0 0 2.41u 0 2.411u 1)
 Vrequest request  0 pwl(0 0 6.01u 0 6.011u 1 6.11u 1 6.111u 0)
@@ -84,13 +85,13 @@ meas tran clk3_minus  when v(clk)=0.6 rise=3  td=$&look_minus
 meas tran clk10_minus when v(clk)=0.6 rise=10 td=$&look_minus
 meas tran clk20_minus when v(clk)=0.6 rise=20 td=$&look_minus
 
-* power-up with EN low
+* power-up and CLK start with EN low
 meas tran ramp_i   max i_abs    from=0.1u to=$&strobe_start_plus
 meas tran ramp_v   max elec_dev from=0.1u to=$&strobe_start_plus
 
 * charge displaced by each strobe with EN low
-* gs_ctrl starts CLK one master cycle after the first strobe, so the plus window also holds the charge
-* that arms A and B draw from ELEC when they start. The minus window holds the HOLD step alone.
+* gs_ctrl starts CLK 100 ns before the first strobe, so the charge that arms A and B draw from ELEC when
+* they start falls in the power-up window, and each strobe window holds the HOLD step alone.
 let strobe_from_plus  = strobe_start_plus - 50n
 let strobe_to_plus    = en_rise_plus - 50n
 let strobe_from_minus = strobe_start_minus - 50n
