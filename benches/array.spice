@@ -26,7 +26,8 @@ Rdda_one  pa_one   vdda_one 1
 Rddd_one  pd_one   vddd_one 1
 Ece       ce_ref   0 vdda 0 0.5
 Evref     vref_src 0 vdda 0 0.5
-Edac      dac_src  0 vdda 0 0.5 1
+Edac      dac_src  dac_offset vdda 0 0.5
+Vdac      dac_offset 0 0.5
 
 * one strobe from the DAC line, the clock two periods ahead of EN
 Vsample   sample_cmd 0 pwl(0 0 0.6u 0 0.601u {vddd} 1.6u {vddd} 1.601u 0)

@@ -6,12 +6,12 @@
 * loads every hold, then two frames that alternate VREF + 0.5 V and VREF - 0.5 V from slot to slot
 * (opposite signs), then one frame at +0.5 V and one at -0.5 V. Each channel thus holds each sign once
 * after a line step and once after a line that stayed put.
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-4 klu
 
-* supplies ramp from zero, then reset is released
+* supplies ramp from zero, then reset is released; the controller runs from a 5 MHz master clock
 Vdda     vdda     0 pwl(0 0 0.5u {vdd})
 Vddd     vddd     0 pwl(0 0 0.5u {vddd})
-Vmaster  master   0 pulse(0 1 0 1n 1n 24n 50n)
+Vmaster  master   0 pulse(0 1 0 1n 1n 99n 200n)
 Vrst_n   rst_n    0 pwl(0 0 1.01u 0 1.011u 1)
 
 * reference and DAC line as in the array
@@ -29,7 +29,7 @@ Rbias    vdda     ibias 100meg
 Cbias    vdda     ibias 1p
 Vrange   range    0 pwl(0 0 0.5u {vddd})
 Xdist    ibias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdda 0 gs_ibdist
-Vsink    sink     0 1.0
+Vsink    sink     0 pwl(0 0 0.5u 1.0)
 
 * controller in Icarus
 Actl_in  [master rst_n] [d_master d_rst_n] ctl_in
@@ -98,16 +98,17 @@ Cvin7   vin7 0 400f
 .control
 * d_cosim loads the simulation only when the analysis starts, so it is built here, in the run folder.
 shell iverilog -g2012 -o ctrl_array $ROOT/benches/ctrl_array.sv $ROOT/rtl/gs_ctrl.sv
-set xtrtol=1
+* ngspice drops trtol to 1 for XSPICE devices; 7 is the step control of the other benches
+set xtrtol=7
 run
 
 * HOLD of every channel 0.3 us after each strobe ends, late in that slot
 foreach f 1 2 3 4 5
   foreach j 0 1 2 3 4 5 6 7
     meas tran end_{$f}_{$j} when v(sample{$j})=0.6 fall=$f
-    let at_{$f}_{$j} = end_{$f}_{$j} + 0.3u
+    let late = end_{$f}_{$j} + 0.3u
     foreach k 0 1 2 3 4 5 6 7
-      meas tran h_{$k}_{$f}_{$j} find v(hold{$k}) at=$&at_{$f}_{$j}
+      meas tran h_{$k}_{$f}_{$j} find v(hold{$k}) at=$&late
     end
   end
 end
@@ -133,14 +134,14 @@ foreach k 0 1 2 3 4 5 6 7
   let last = h_{$k}_1_7
   foreach f 2 3 4 5
     foreach j 0 1 2 3 4 5 6 7
-      let now = h_{$k}_{$f}_{$j}
+      let held = h_{$k}_{$f}_{$j}
       if $j ne $k
-        let step = abs(now - last) * 1e6
+        let step = abs(held - last) * 1e6
         if step > strobe_uv
           let strobe_uv = step
         end
       end
-      let last = now
+      let last = held
     end
   end
 end

@@ -37,7 +37,7 @@ Cpd1b pd1b 0 15f
 Cpd2  pd2  0 15f
 Cpd2b pd2b 0 15f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 10p 6.0u 0 0.5n uic
 .control
 run

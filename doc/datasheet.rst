@@ -113,7 +113,8 @@ to mid-rail within two periods. EN rises two CLK periods after the end of the ch
 ~~~~~~~~~~
 
 SAMPLE is high for 1 us while HOLD tracks the DAC line, and the controller strobes each of its eight
-channels once every 256 us, channel k at 32 us * k into the frame. HOLD settles to 0.1 mV within the
+channels once every 256 us, channel k at 32 us * k + 2 us into the frame, 2 us after SLOT has asked the
+chip's DAC for its value. HOLD settles to 0.1 mV within the
 strobe from a 1 kOhm line and droops by less than 1 mV over the 256 us that follow (section 7).
 
 4.3 Enable and clock
@@ -256,7 +257,9 @@ it, and its resistance must keep ELEC within VREF +-0.3 V, so at most 300 kOhm a
 -------------
 
 The controller ``gs_ctrl`` runs from a 20 MHz master clock on the PDK's 1.2 V standard cells and serves
-eight channels. It drives CLK and RANGE of all of them, and SAMPLE and EN of each. Every output is
+eight channels. It drives CLK and RANGE of all of them, and SAMPLE and EN of each. For the eight-channel
+array (section 12) it also tells the chip's DAC which channel's value to put on the line (SLOT), selects
+one channel's readback onto RBK (RSEL) and tells the chip's ADC when to sample RBK (CONVERT). Every output is
 registered. The inputs are taken as synchronous to the master clock. The reset is asserted
 asynchronously and released through a two-stage synchronizer.
 
@@ -298,14 +301,52 @@ The table lists the ports.
      - out
      - 1
      - RANGE, high in the high range
+   * - slot
+     - out
+     - 3
+     - SLOT, the channel whose value the chip's DAC puts on the line
    * - sample
      - out
      - 8
      - SAMPLE strobes, one-hot
+   * - rsel
+     - out
+     - 8
+     - RSEL, readback select of gs_rbkmux, one-hot with a gap between channels
+   * - convert
+     - out
+     - 1
+     - CONVERT, one master cycle at which the chip's ADC samples RBK
    * - en
      - out
      - 8
      - EN of each channel
+
+The slot timing is set by parameters, which a bench may shorten. An illegal set stops elaboration. The
+table lists them with the chip's values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Parameter
+     - Default
+     - Rule
+   * - SLOT_CYCLES
+     - 640
+     - Master cycles of a slot (32 us), eight slots a frame
+   * - LEAD_CYCLES
+     - 40
+     - From the start of a slot to SAMPLE (2 us), at least 1
+   * - STROBE_CYCLES
+     - 20
+     - SAMPLE length (1 us), at least 1, ending by the CONVERT cycle
+   * - GAP_CYCLES
+     - 2
+     - RSEL low at each end of a slot (100 ns), at least 1
+   * - CONVERT_LEAD_CYCLES
+     - 20
+     - From CONVERT to the end of the slot (1 us), more than GAP_CYCLES
 
 The controller has no programmable registers beyond its inputs. The table lists the state that it keeps.
 Every register is reset asynchronously.
@@ -326,14 +367,14 @@ Every register is reset asynchronously.
      - 10
      - 0
      - Master cycle within the 640-cycle slot
-   * - slot
+   * - slot_index
      - 3
      - 0
      - Slot of the frame, one per channel
-   * - sample
-     - 8
+   * - slot, sample, rsel, convert
+     - 3, 8, 8, 1
      - 0
-     - SAMPLE outputs
+     - SLOT, SAMPLE, RSEL and CONVERT outputs, one cycle behind slot_count
    * - running
      - 1
      - 0
@@ -379,10 +420,14 @@ The table gives the timing of the sequence, with T the CLK period in force.
 
    * - Event
      - Timing
-   * - First strobe and start of CLK after rst_n rises
-     - Third master edge (100 to 150 ns). CLK then stays low for one half period.
+   * - Slot 0 and start of CLK after rst_n rises
+     - Third master edge (100 to 150 ns). CLK then stays low for one half period, and the first strobe
+       follows 2 us later.
    * - SAMPLE of channel k
-     - 20 cycles (1 us), starting at cycle 640 k of every 5120-cycle frame (256 us)
+     - 20 cycles (1 us), starting 40 cycles (2 us) into slot k, which starts at cycle 640 k of every
+       5120-cycle frame (256 us)
+   * - SLOT, RSEL and CONVERT
+     - Section 12.2
    * - EN after the end of a qualifying strobe
      - 2T + 100 ns to 2.5T + 50 ns
    * - EN fall after a range request or a chan_on fall
@@ -394,8 +439,8 @@ The table gives the timing of the sequence, with T the CLK period in force.
 
 The controller is checked by ``ctrl_tb`` around eight instances of the channel model, by the reset test
 ``ctrl_reset`` in Icarus, and by the PDK's stock OpenROAD flow (``flow/ctrl_flow.sh``) through detailed
-routing, timed at the slow and fast corners with a 5 % derate. The routed block holds 817 standard cells
-besides fillers (114 flip-flops) in 13,363 um2 of a 190 um square die. The figures are in section 6.
+routing, timed at the slow and fast corners with a 5 % derate. The routed block holds 882 standard cells
+besides fillers (126 flip-flops) in 14,385 um2 of a 190 um square die. The figures are in section 6.
 
 6. Electrical characteristics
 -----------------------------

@@ -631,3 +631,57 @@ shows the size of that factor.
      - 19.7
      - 1.6
      - 1.9
+
+24. Bias distribution: NMOS mirror that moved with the corner
+-------------------------------------------------------------
+
+The first gs_ibdist used a plain NMOS mirror into a stacked-diode PMOS reference copied from gs_bias. Its
+outputs read +0.11 % at tt, -0.40 % at ss_cold and +0.42 % at ff_hot, and 1.38 % in the worst of ten
+mismatch samples. The PMOS cascode diode sat with its bulk on VDDA, 1.15 V above its source, and the body
+effect raised its gate-source voltage to 1.37 V at ss_cold. The cascode node then sat at 0.48 V at
+ss_cold against 1.45 V at ff_hot, so the drain of the mirror's output device differed from that of the
+input diode and nearly left saturation. An NMOS cascode, self-biased by a 60 kOhm rhigh resistor in the
+input, now copies the input diode's drain voltage onto the mirror, and the PMOS cascodes sit in wells of
+their own. The corner error is below 0.06 %. A 90 kOhm resistor gave the same mismatch figures, so 60 kOhm
+stays. The IBIAS pin now sits at 0.95 to 1.31 V, which the chip's 5 uA source must allow.
+
+25. Readback multiplexer: PMOS GIDL onto the line
+-------------------------------------------------
+
+The first gs_rbkmux used plain transmission gates (NMOS 1 um, PMOS 0.5 um, gates at the rails). Its seven
+off gates leaked 19.07 pA onto RBK at ff_hot, against the 1 pA budget. The kit models gate-induced drain
+leakage for the sg13_hv PMOS only, about 5.4 pA per um of width and diffusion at ff and 70 C with the gate
+at VDDA and the line at 0.3 V, and it hardly depends on the gate voltage, so neither a narrower device nor
+another gate bias could reach 1 pA. The PMOS path is now split at a node that an NMOS clamps to VSSA
+while the gate is off, and the line-side PMOS has its gate tied to the line, so it neither conducts nor
+sees a gate-drain field. What remains is mostly junction leakage, 0.385 pA at ff_hot with all eight gates
+off. The same leakage was judged sound in review A of ``design-review.md`` section 5 without the GIDL term.
+The line-side PMOS has its n-well on RBK, a well that the layout must draw for each gate and whose diode to
+the substrate the MOS model does not hold.
+
+26. Channel bench: strobe on the first CLK edge
+-----------------------------------------------
+
+With the slot sequence, the channel bench's controller wrapper first had a lead of one master cycle
+before SAMPLE. CLK starts one cycle into slot 0, so the strobe began on the same master edge as the first
+CLK rise, and the power-up window, which ends at the strobe, caught part of the current of the CLK start
+(``ramp_current_ua`` 13.3 uA against 5.27 uA, set only by the bridges' delays). A lead of three cycles puts
+the CLK start wholly into the power-up window (17.6 uA, ELEC still within 37.3 mV), and
+``strobe_plus_ff`` no longer holds the start charge of arms A and B of note 16 (200.3 fF/V at tt).
+
+27. Array bench: the DAC offset and the step control of .ic
+-----------------------------------------------------------
+
+The first array run put 3.24 uA into each electrode. Its DAC source was written as one controlled source
+with the offset appended (``E... vdda 0 0.5 1``), which ngspice does not read as gain plus offset, so the
+line sat near VDDA. The DAC now follows VDDA/2 through a controlled source in series with a 0.5 V source,
+as in the channel benches. The same run took 29 CPU-minutes because ngspice reduced trtol to 1, as it does
+for XSPICE devices, once the deck set the initial voltage of eighteen electrode nodes. The deck now sets
+``xtrtol=7``, the channel benches' step control.
+
+28. DAC line bench: bias loads at a fixed voltage
+-------------------------------------------------
+
+The first dac_line run stopped at 10 ps with a time step too small in the bias bank of channel 0. The
+unused outputs of the eight gs_bias were held at 1.0 V by a source that did not ramp with the supplies,
+so at the start every output PMOS had its drain 1 V above a VDDA of zero. The source now ramps with VDDA.

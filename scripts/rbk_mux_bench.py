@@ -191,7 +191,7 @@ def slots_deck(header, netlist, vdd, vddd, plan):
                    [f"rsel{channel}" for channel in range(CHANNELS)], "rbk"),
               f"Crbk rbk 0 {LOAD}",
               f"Vconvert convert 0 pwl({_pwl(convert)})", "Rconvert convert 0 1meg",
-              ".options method=gear reltol=1e-5",
+              ".options method=gear reltol=1e-5 klu",
               f".save {' '.join(vectors)}",
               f".tran 10n {stop:.9g} 0 200n", ".control", "run",
               f"wrdata slots.txt {' '.join(vectors)}", ".endc", ".end", ""]
