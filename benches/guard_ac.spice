@@ -49,7 +49,7 @@ let i2_mid = i(vtian_mid)
 wrdata tian_mid.txt ac1.v1_mid ac1.i1_mid v2_mid i2_mid
 
 * step response; every result is cleared first, because a failed meas keeps its last value
-tran 0.1n 2u
+tran 0.1n 2u 0 0.5n
 let before = 0
 let after = 0
 let peak = 1e3

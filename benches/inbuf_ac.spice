@@ -63,7 +63,7 @@ foreach case $cases
 end
 
 * step response; every result is cleared first, because a failed meas keeps its last value
-tran 0.1n 600n
+tran 0.1n 600n 0 0.5n
 let overshoot_max = 0
 foreach case $cases
   let before = 0

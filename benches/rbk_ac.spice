@@ -58,7 +58,7 @@ foreach case $cases
 end
 
 * step response; every result is cleared first, because a failed meas keeps its last value
-tran 0.1n 2u
+tran 0.1n 2u 0 0.5n
 let overshoot_max = 0
 foreach case $cases
   let before = 0

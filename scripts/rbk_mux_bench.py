@@ -225,7 +225,7 @@ def pm_deck(header, netlist, vdd, vddd):
     lines += ["ac dec 20 1 10g"]
     for case in PM_CASES:
         lines += [f"wrdata tian_{case}.txt ac1.v1_{case} ac1.i1_{case} v(rbk_{case}) i(vtian_{case})"]
-    lines += ["tran 0.1n 2u", f"wrdata step.txt {' '.join(f'v(rbk_{case})' for case in PM_CASES)}",
+    lines += ["tran 0.1n 2u 0 0.5n", f"wrdata step.txt {' '.join(f'v(rbk_{case})' for case in PM_CASES)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
