@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------------------------------
-# Makefile   Simulation, layout and sign-off of the channel
+# Makefile   Simulation, layout and sign-off of the channel and array
 # -----------------------------------------------------------------------------------------------------
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -55,8 +55,9 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, the channel with a job for every core and each drawn block with a
-# job for every four, so two cores carry five jobs. Each log is printed whole once all have ended.
+# Every configuration runs at once, the channel with a job for every core, and each drawn block and the
+# array transient with a job for every four, so two cores carry six jobs. Each log is printed whole once
+# all have ended.
 CORES      := $(shell nproc)
 BLOCK_JOBS := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
 

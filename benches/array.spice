@@ -30,9 +30,11 @@ Edac      dac_src  dac_offset vdda 0 0.5
 Vdac      dac_offset 0 0.5
 
 * one strobe from the DAC line, the clock two periods ahead of EN
-Vsample   sample_cmd 0 pwl(0 0 0.6u 0 0.601u {vddd} 1.6u {vddd} 1.601u 0)
-Ven       en_cmd     0 pwl(0 0 1.7u 0 1.701u {vddd})
-Vclk      clk_cmd    0 pulse(0 {vddd} 1.5u 1n 1n 49n 100n)
+* gs_ibdist's reference takes about 2 us after the ramp to charge the gates of its outputs, so the strobe
+* waits until 2 us. Before CLK starts the channels are quiet and the run is cheap.
+Vsample   sample_cmd 0 pwl(0 0 2.0u 0 2.001u {vddd} 3.0u {vddd} 3.001u 0)
+Ven       en_cmd     0 pwl(0 0 3.1u 0 3.101u {vddd})
+Vclk      clk_cmd    0 pulse(0 {vddd} 2.9u 1n 1n 49n 100n)
 Vrange    range_cmd  0 pwl(0 0 0.5u {vddd})
 Vrsel     rsel_on    0 pwl(0 0 0.5u {vddd})
 
@@ -115,21 +117,21 @@ Crbk_one rbk_one 0 10p
 Vam_one elec_dut_one elec_one 0
 Xel_one elec_one ce_ref guard_one 0 electrode
 
-* double layers at their steady 0.2 V, grown by the discharge through Rct until EN (tau 20 us)
-.ic v(xel0.ce)=0 v(xel0.dl)=0.2233
-.ic v(xel1.ce)=0 v(xel1.dl)=0.2233
-.ic v(xel2.ce)=0 v(xel2.dl)=0.2233
-.ic v(xel3.ce)=0 v(xel3.dl)=0.2233
-.ic v(xel4.ce)=0 v(xel4.dl)=0.2233
-.ic v(xel5.ce)=0 v(xel5.dl)=0.2233
-.ic v(xel6.ce)=0 v(xel6.dl)=0.2233
-.ic v(xel7.ce)=0 v(xel7.dl)=0.2233
-.ic v(xel_one.ce)=0 v(xel_one.dl)=0.2233
+* double layers at their steady 0.2 V, grown by the discharge through Rct until EN at 3.1 us (tau 20 us)
+.ic v(xel0.ce)=0 v(xel0.dl)=0.2336
+.ic v(xel1.ce)=0 v(xel1.dl)=0.2336
+.ic v(xel2.ce)=0 v(xel2.dl)=0.2336
+.ic v(xel3.ce)=0 v(xel3.dl)=0.2336
+.ic v(xel4.ce)=0 v(xel4.dl)=0.2336
+.ic v(xel5.ce)=0 v(xel5.dl)=0.2336
+.ic v(xel6.ce)=0 v(xel6.dl)=0.2336
+.ic v(xel7.ce)=0 v(xel7.dl)=0.2336
+.ic v(xel_one.ce)=0 v(xel_one.dl)=0.2336
 
 .options method=gear reltol=3e-4 klu
 .save i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) i(vam5) i(vam6) i(vam7) i(vam_one)
 + v(vdda) v(vddd) i(vdda_arr) i(vddd_arr) i(vdda_one) i(vddd_one)
-.tran 1n 3u 0 1n uic
+.tran 1n 4.4u 0 1n uic
 
 .control
 * The .ic cards make ngspice take trtol 1 as for XSPICE devices; 7 is the channel benches' step control.
@@ -137,8 +139,8 @@ set xtrtol=7
 run
 
 * ten periods after three settling periods from EN
-let begin = 2.0e-6
-let end = 3.0e-6
+let begin = 3.4e-6
+let end = 4.4e-6
 meas tran q_one integ i(vam_one) from=$&begin to=$&end
 let current_one = q_one / (end - begin)
 let full_scale = 0.5 * 10e6 * 200f

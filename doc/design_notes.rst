@@ -655,7 +655,7 @@ at VDDA and the line at 0.3 V, and it hardly depends on the gate voltage, so nei
 another gate bias could reach 1 pA. The PMOS path is now split at a node that an NMOS clamps to VSSA
 while the gate is off, and the line-side PMOS has its gate tied to the line, so it neither conducts nor
 sees a gate-drain field. What remains is mostly junction leakage, 0.385 pA at ff_hot with all eight gates
-off. The same leakage was judged sound in review A of ``design-review.md`` section 5 without the GIDL term.
+off. The review of the array plan found the multiplexer's leakage sound without the GIDL term.
 The line-side PMOS has its n-well on RBK, a well that the layout must draw for each gate and whose diode to
 the substrate the MOS model does not hold.
 
@@ -685,3 +685,133 @@ for XSPICE devices, once the deck set the initial voltage of eighteen electrode 
 The first dac_line run stopped at 10 ps with a time step too small in the bias bank of channel 0. The
 unused outputs of the eight gs_bias were held at 1.0 V by a source that did not ramp with the supplies,
 so at the start every output PMOS had its drain 1 V above a VDDA of zero. The source now ramps with VDDA.
+
+29. Array bench: the bias distribution still starting in the window
+-------------------------------------------------------------------
+
+The first array bench strobed at 0.6 us after a 0.5 us supply ramp, raised EN at 1.7 us and measured from
+2.0 to 3.0 us. Every array channel read 1.01627 uA and the same channel alone 1.01342 uA, an array effect
+of +0.285 % against the limit of 0.1 %. One run at tt for each suspect, each changing one thing in both
+the array and the lone channel, gave the effects below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Change
+     - Array (uA)
+     - Effect (%)
+   * - none
+     - 1.01627
+     - +0.285
+   * - VREF from an ideal source, no 100 Ohm
+     - 1.01629
+     - +0.289
+   * - supplies without their 1 Ohm
+     - 1.01676
+     - +0.360
+   * - CLK from an ideal source, no buffers
+     - 1.01765
+     - +0.516
+   * - the lone channel on the array's DAC line
+     - 1.01627
+     - +0.294
+   * - gs_array8 without multiplexer and wire loads
+     - 1.01687
+     - +0.376
+   * - an ideal 5 uA source for each array channel in place of gs_ibdist
+     - 1.01097
+     - -0.243
+
+Only the bias source moved the array's current by much. The channel alone, fed from one output of a
+gs_ibdist, read 1.01768 uA against 1.01237 uA from an ideal source, while 5 % more bias current moved it by
+0.003 %. The output of gs_ibdist was 3.47, 4.94 and 5.02 uA at 1, 2 and 3 us: its 2.5 uA reference charges
+the gates of eight 128 um2 outputs after the supply ramp, which takes about 2 us, so the strobe and the
+first periods after EN ran on a bias still rising. With the strobe at 2.0 us, EN at 3.1 us and the window
+from 3.4 to 4.4 us, the channel alone read 1.01227 uA from an ideal source and 1.01231 uA from gs_ibdist,
+and a second window of ten periods gave the same to 0.001 %. The clocked part of the run is as long as
+before, and the quiet power-up costs little, so the bench keeps its time. gs_ibdist was not changed: a
+chip powers up over far more than 2 us.
+
+The runs also show the numerical floor of the comparison. The channel alone read 1.01237 uA in a deck of
+its own and between 1.01311 and 1.01342 uA beside the array, with nothing of its own changed, because the
+array's edges set the common time steps. At ``reltol=3e-4`` a current of one channel is therefore known
+to about 0.1 %, and the array effect, a difference of two channels in one run, to better than that only
+as far as both see the same steps.
+
+30. Sign-off time with the array
+--------------------------------
+
+The array adds about 20 CPU-minutes of transient at tt and three short benches at every corner to a
+sign-off that already filled 89 minutes on two cores. Each setting below was compared at one corner, by
+``signoff sim`` or by the bench's own deck run by hand with ngspice, and kept where the figure moved by
+less than a tenth of its row's limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 30 14 16 10
+
+   * - Bench (row)
+     - Corner
+     - Present setting, faster setting
+     - Time
+     - Figure, present and faster
+     - Tenth of limit
+   * - nol_gap (nol_gap_min, nol_gap_max, nol_edge)
+     - tt
+     - Sparse solver, KLU
+     - 211 s, 170 s
+     - identical to four digits
+     - 0.2 ns, taken
+   * - rbk_mux, slots deck (rbk_mux_settle)
+     - ss_cold
+     - Sparse solver, KLU
+     - 124 s, 37 s
+     - 1.6e-6 mV, the same
+     - 0.01 mV, taken
+   * - rbk_mux, step (rbk_mux_step)
+     - ss_cold
+     - 0.1 ns step cap, 0.5 ns
+     - 140 s, 35 s
+     - 1.706 %, 1.706 %
+     - 1 %, taken
+   * - rbk_ac, guard_ac, inbuf_ac (step rows)
+     - ss_cold
+     - 0.1 ns step cap, 0.5 ns
+     - 71, 19, 21 s; 20, 6, 7 s (bench)
+     - identical
+     - 1 %, taken
+   * - dac_line (dac_line_prev, dac_line_strobe)
+     - tt
+     - ``reltol=1e-5``, 20 MHz master clock, trtol 1
+     - 537 s
+     - 0 uV, 0 uV
+     - 5 uV, 2 uV
+   * - dac_line
+     - tt
+     - ``reltol=1e-4``
+     - 366 s
+     - 1 uV, 0 uV
+     - taken
+   * - dac_line
+     - tt
+     - ``reltol=1e-4``, KLU
+     - 331 s
+     - 1 uV, 0 uV
+     - taken
+   * - dac_line
+     - tt
+     - ``reltol=1e-5``, 5 MHz master clock
+     - 398 s
+     - 0 uV, 0 uV
+     - taken
+   * - dac_line
+     - tt
+     - ``reltol=1e-4``, KLU, 5 MHz, trtol 7
+     - 180 s
+     - 2 uV, 1 uV
+     - taken
+
+The dac_line bench's first deck set ``xtrtol=1`` itself, which ngspice otherwise takes for the XSPICE
+bridges of d_cosim. With a 5 MHz master clock the controller runs the same RTL with a slot of five cycles
+(1 us), a one-cycle lead and a two-cycle strobe.

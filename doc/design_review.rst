@@ -62,7 +62,8 @@ A run named here is a bench of ``signoff/gs_channel.toml``, and a test is a pyte
        compliance.
      - Serious
      - Pin EN holds both phases off until the first SAMPLE strobe.
-     - Bench ``channel`` prints ``ramp_current_ua`` and ``ramp_elec_mv`` from the ramp to the first strobe.
+     - Bench ``channel`` prints ``ramp_current_ua`` and ``ramp_elec_mv`` from the ramp to the first strobe,
+       a window that holds the start of CLK since the strobe has its lead (design note 26).
        Bench ``ctrl_tb`` checks that no EN rises before its channel's first strobe has ended.
    * - S6
      - Signed figures passed one-sided rows, and a failed trim deck had no defined output.

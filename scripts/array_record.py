@@ -3,7 +3,8 @@
 # array_record.py   Record of the array bench at the outer corners
 # -----------------------------------------------------------------------------------------------------
 """array_record.py [--collect] runs bench array of signoff/gs_array8.toml at ss_cold and ff_hot, both
-at once, and writes doc/records/array.csv. With --collect it reads the runs already in build/array/. On
+at once, and writes doc/records/array.csv. Its rows hold at tt only, so signoff may report them missed
+at these corners, and the record takes the figures as printed. With --collect it reads the runs already in build/array/. On
 any failure nothing is written and the script exits 1."""
 
 import argparse
@@ -30,14 +31,15 @@ FIGURES = ["err_pct", "effect_pct", "power_mw", "power_one_mw", "err_one_pct", "
 
 def corner_row(corner, text):
     """The row of one corner from the bench's log, currents in uA. The largest error and array effect
-    are worked out again from the eight currents and must match what the bench printed."""
+    are worked out again from the eight currents and must match what the bench printed, within what the
+    currents' six printed digits allow (0.002 % of full scale)."""
     values = dict(zip(FIGURES, read_values(text, FIGURES)))
     full_scale = 1e-6
     currents = [values[f"current_{index}"] for index in range(8)]
     errors = [(current / full_scale - 1) * 100 for current in currents]
     effects = [(current - values["current_one"]) / full_scale * 100 for current in currents]
     for name, found in (("err_pct", max(errors, key=abs)), ("effect_pct", max(effects, key=abs))):
-        if abs(found - values[name]) > 1e-4 * max(1.0, abs(found)):
+        if abs(found - values[name]) > 2e-3:
             raise MeasurementError(f"{corner}: {name} printed {values[name]:g}, the currents give {found:g}")
     return [corner, round(values["err_pct"], 6), round(values["effect_pct"], 6), round(values["power_mw"], 6),
             round(values["power_one_mw"], 6), round(values["err_one_pct"], 6),
@@ -67,7 +69,8 @@ def main(argv):
     options = parser.parse_args(argv[1:])
     try:
         with ThreadPoolExecutor(len(CORNERS)) as pool:
-            runs = list(pool.map(lambda corner: simulate(corner, options.collect, CONFIG, BENCH, 1, OUT), CORNERS))
+            runs = list(pool.map(lambda corner: simulate(corner, options.collect, CONFIG, BENCH, 1, OUT, True),
+                                 CORNERS))
         rows = []
         for corner, (out, _) in zip(CORNERS, runs):
             folders = run_folders(out, BENCH)

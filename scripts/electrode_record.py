@@ -28,15 +28,17 @@ COLUMNS = ["corner", "cdl_pf", "plus_ua", "minus_ua", "elec_plus_v", "elec_minus
            "trimmed_plus_pct", "trimmed_minus_pct"]
 
 
-def simulate(corner, collect=False, config=CONFIG, bench=BENCH, jobs=2, base=OUT):
-    """Runs a bench at one corner; returns its output folder and the command as the record names it."""
+def simulate(corner, collect=False, config=CONFIG, bench=BENCH, jobs=2, base=OUT, missed_rows=False):
+    """Runs a bench at one corner; returns its output folder and the command as the record names it.
+    With missed_rows, signoff's exit 1 for a row that the figures miss is taken, since the record reads
+    the figures themselves; any other failure still stops the record."""
     out = base / f"{bench}_{corner}"
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     if not collect:
         (ROOT / base).mkdir(parents=True, exist_ok=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (ROOT / base / f"{bench}_{corner}.out").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
+        if done.returncode not in ((0, 1) if missed_rows else (0,)):
             raise MeasurementError(f"{' '.join(command)}: exit {done.returncode}, see {out}.out")
     return ROOT / out, " ".join(command[1:])
 

@@ -1,15 +1,23 @@
 # crestrangepump
 
-crestrangepump is a galvanostatic stimulation channel, hard IP for an electrochemical sensor-array chip on
-IHP SG13G2 with sg13_hv devices at 3.3 V. It forces a bipolar electrode current from 10 pA to 1 uA through a
-Howland current pump whose four resistors are 200 fF switched capacitors, each bridged by an equal
-capacitor, so the loop settles in one clock period. The Howland amplifier, the capacitor quad and the
-non-overlap generator are drawn, and every channel bench simulates their extracted layout. The high range clocks the quad at 1 to 10 MHz
-(+-0.5 V gives +-1 uA at 10 MHz), the low range at 500 Hz (+-100 mV gives +-10 pA). The controller
-`rtl/gs_ctrl.sv` makes CLK, RANGE, SAMPLE and EN for eight channels from a 20 MHz master clock, and the
-real-number model `model/gs_channel.sv` stands for the channel in the chip's simulations. The output
-current noise is estimated from `.noise` with the sampled kT/C of the arms, and the high range keeps its
-trimmed accuracy down to a 10 pF double layer at the electrode. The datasheet is `doc/datasheet.rst`.
+crestrangepump is a galvanostatic stimulation channel and an eight-channel array of it, hard IP for an
+electrochemical sensor-array chip on IHP SG13G2 with sg13_hv devices at 3.3 V. The channel
+(`cells/gs_channel.spice`) forces a bipolar electrode current from 10 pA to 1 uA through a Howland current
+pump whose four resistors are 200 fF switched capacitors, each bridged by an equal capacitor, so the loop
+settles in one clock period. The array (`cells/gs_array8.spice`) puts eight channels on one DAC line and
+one readback line: each keeps its hold capacitor and forces its current all the time, while the chip's
+DAC visits the channels in turn, one 32 us slot each. The bias distribution gs_ibdist turns one 5 uA input
+into the eight channels' bias, and the readback multiplexer gs_rbkmux puts the selected channel's readback
+onto the one RBK line of the chip's ADC.
+
+The Howland amplifier, the capacitor quad and the non-overlap generator are drawn, and every channel and
+array bench simulates their extracted layout. The high range clocks the quad at 1 to 10 MHz (+-0.5 V gives
++-1 uA at 10 MHz), the low range at 500 Hz (+-100 mV gives +-10 pA). The controller `rtl/gs_ctrl.sv` makes
+CLK, RANGE, SAMPLE and EN for the eight channels from a 20 MHz master clock, and the slot outputs SLOT,
+RSEL and CONVERT for the array's DAC, multiplexer and ADC. The real-number model `model/gs_channel.sv`
+stands for the channel in the chip's simulations. The output current noise is estimated from `.noise`
+with the sampled kT/C of the arms, and the high range keeps its trimmed accuracy down to a 10 pF double
+layer at the electrode. The datasheet is `doc/datasheet.rst`, with the array in its section 12.
 
 ```
             SAMPLE                  P1..P2B, PC1..PC2B, PD1..PD2B  <- gs_nol <- CLK, EN (1.2 V logic)
@@ -25,6 +33,15 @@ trimmed accuracy down to a 10 pF double layer at the electrode. The datasheet is
                                                           +--[gs_guard x1]--> GUARD (shield)
                                                           +--[gs_rbk x1]----> RBK
  IBIAS, RANGE --[gs_bias]--> bias of gs_inbuf, gs_hamp, gs_guard, gs_rbk
+```
+
+```
+ IBIAS --[gs_ibdist]-- IB0..IB7 --> IBIAS of each channel
+ DAC line ----+----------+--- ... ---+        VREF, CLK, RANGE, VDDA, VDDD to all eight
+              |          |           |
+          [gs_channel0] [gs_channel1] ... [gs_channel7]  <- SAMPLE[k], EN[k] from gs_ctrl
+              |  RBK0     |  RBK1        |  RBK7            ELEC[k], GUARD[k] per channel
+          [gs_rbkmux, RSEL[k] from gs_ctrl] ----> RBK line (one ADC, 10 pF)
 ```
 
 ## Results
@@ -132,13 +149,14 @@ make test
 
 `.ci/run` installs the packages that these need (make, patch, pytest, numpy, scipy, and KLayout's Python
 module where the machine's `$PYTHON_EXE` lacks it), checks that signoff, ngspice, KLayout, Magic, netgen,
-Icarus, Yosys, OpenROAD, the PDK and the flow are on the machine, and then calls `make test`. Four more targets are not
+Icarus, Yosys, OpenROAD, the PDK and the flow are on the machine, and then calls `make test`. Six more targets are not
 part of CI: `make layout` writes `build/gds/CELL.gds` for each script in `layout/`, `make pictures` draws
 the layout pictures in `doc/`, `make crossings` runs each block's shortest bench at the crossing
 corners (`signoff/crossings/crossings.toml`, recorded in `doc/crossings.rst`), `make sweeps` writes
 the records in `doc/records/` and draws the datasheet's curves (it needs matplotlib, and takes the
 model's parameters from the last `signoff run` of `signoff/gs_channel.toml`), and `make electrode` records
-the high-range currents against the electrode's double layer (`signoff/sweeps/electrode.toml`).
+the high-range currents against the electrode's double layer (`signoff/sweeps/electrode.toml`), and
+`make array_corners` runs the array transient at ss_cold and ff_hot and writes `doc/records/array.csv`.
 
 ## Tools
 
