@@ -12,15 +12,27 @@
 * bias distribution
 Xdist IBIAS ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 VDDA VSSA gs_ibdist
 
+* clock buffers
+* One buffer a channel gives every gs_nol the CLK edge that it has alone. Driven straight from the CLK
+* line, eight gs_nol slowed the edge enough to move every channel's current by 0.13 % (design note 31).
+Xclkbuf0 clk0 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf1 clk1 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf2 clk2 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf3 clk3 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf4 clk4 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf5 clk5 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf6 clk6 CLK VDDD VSSA sg13g2_buf_4
+Xclkbuf7 clk7 CLK VDDD VSSA sg13g2_buf_4
+
 * channels
-Xch0 VDDA VSSA VDDD ib0 VREF DAC SAMPLE0 EN0 CLK RANGE ELEC0 GUARD0 rbk0 gs_channel
-Xch1 VDDA VSSA VDDD ib1 VREF DAC SAMPLE1 EN1 CLK RANGE ELEC1 GUARD1 rbk1 gs_channel
-Xch2 VDDA VSSA VDDD ib2 VREF DAC SAMPLE2 EN2 CLK RANGE ELEC2 GUARD2 rbk2 gs_channel
-Xch3 VDDA VSSA VDDD ib3 VREF DAC SAMPLE3 EN3 CLK RANGE ELEC3 GUARD3 rbk3 gs_channel
-Xch4 VDDA VSSA VDDD ib4 VREF DAC SAMPLE4 EN4 CLK RANGE ELEC4 GUARD4 rbk4 gs_channel
-Xch5 VDDA VSSA VDDD ib5 VREF DAC SAMPLE5 EN5 CLK RANGE ELEC5 GUARD5 rbk5 gs_channel
-Xch6 VDDA VSSA VDDD ib6 VREF DAC SAMPLE6 EN6 CLK RANGE ELEC6 GUARD6 rbk6 gs_channel
-Xch7 VDDA VSSA VDDD ib7 VREF DAC SAMPLE7 EN7 CLK RANGE ELEC7 GUARD7 rbk7 gs_channel
+Xch0 VDDA VSSA VDDD ib0 VREF DAC SAMPLE0 EN0 clk0 RANGE ELEC0 GUARD0 rbk0 gs_channel
+Xch1 VDDA VSSA VDDD ib1 VREF DAC SAMPLE1 EN1 clk1 RANGE ELEC1 GUARD1 rbk1 gs_channel
+Xch2 VDDA VSSA VDDD ib2 VREF DAC SAMPLE2 EN2 clk2 RANGE ELEC2 GUARD2 rbk2 gs_channel
+Xch3 VDDA VSSA VDDD ib3 VREF DAC SAMPLE3 EN3 clk3 RANGE ELEC3 GUARD3 rbk3 gs_channel
+Xch4 VDDA VSSA VDDD ib4 VREF DAC SAMPLE4 EN4 clk4 RANGE ELEC4 GUARD4 rbk4 gs_channel
+Xch5 VDDA VSSA VDDD ib5 VREF DAC SAMPLE5 EN5 clk5 RANGE ELEC5 GUARD5 rbk5 gs_channel
+Xch6 VDDA VSSA VDDD ib6 VREF DAC SAMPLE6 EN6 clk6 RANGE ELEC6 GUARD6 rbk6 gs_channel
+Xch7 VDDA VSSA VDDD ib7 VREF DAC SAMPLE7 EN7 clk7 RANGE ELEC7 GUARD7 rbk7 gs_channel
 
 * readback multiplexer
 Xmux rbk0 rbk1 rbk2 rbk3 rbk4 rbk5 rbk6 rbk7 RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RBK

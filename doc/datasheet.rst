@@ -1068,3 +1068,157 @@ The pictures below are drawn from the built GDS by ``make pictures``.
 .. image:: gs_hamp_layout.png
 .. image:: gs_scquad_layout.png
 .. image:: gs_nol_layout.png
+
+12. Eight-channel array
+-----------------------
+
+The array ``cells/gs_array8.spice`` places eight channels on one DAC line and one readback line, as in the
+time-division scheme of "A 64-channel, 1.1-pA-accurate On-chip Potentiostat for Parallel Electrochemical
+Monitoring" (section II.A). Each channel keeps its own hold capacitor, so all eight force their currents
+at once while the chip's DAC visits them in turn, one 32 us slot each. The eight share VREF, CLK, RANGE,
+the supplies and one 5 uA bias input, which gs_ibdist turns into one 5 uA current for each channel. The
+readback multiplexer gs_rbkmux puts the selected channel's gs_rbk output onto the one RBK line of the
+chip's ADC. gs_array8 is a parent netlist: a bench includes it, and signoff supplies its leaf blocks.
+
+::
+
+    IBIAS --[gs_ibdist]-- IB0..IB7 --> IBIAS of each channel
+    DAC line ----+----------+--- ... ---+        VREF, CLK, RANGE, VDDA, VDDD to all eight
+                 |          |           |
+             [gs_channel0] [gs_channel1] ... [gs_channel7]  <- SAMPLE[k], EN[k] from gs_ctrl
+                 |  RBK0     |  RBK1        |  RBK7            ELEC[k], GUARD[k] per channel
+             [gs_rbkmux, RSEL[k] from gs_ctrl] ----> RBK line (one ADC, 10 pF)
+
+12.1 Pins
+~~~~~~~~~
+
+The table lists the pins of gs_array8. Shared pins have the domains of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Pin
+     - Domain
+     - Function
+   * - VDDA, VSSA, VDDD, VREF, CLK, RANGE
+     - as the channel
+     - Shared by the eight channels
+   * - IBIAS
+     - VDDA
+     - One 5 uA reference current into gs_ibdist, which holds the pin at 0.95 to 1.31 V
+   * - DAC
+     - VDDA
+     - The one DAC line, VREF +-0.5 V, loaded by eight hold switches
+   * - SAMPLE0 to SAMPLE7, EN0 to EN7
+     - 1.2 V logic
+     - One strobe and one enable a channel
+   * - RSEL0 to RSEL7
+     - 1.2 V logic
+     - Selects one channel's readback onto RBK
+   * - ELEC0 to ELEC7, GUARD0 to GUARD7
+     - as the channel
+     - One electrode and shield a channel
+   * - RBK
+     - 0.3 V from the rails
+     - The one readback line to the ADC, 10 pF
+
+12.2 Slot timing
+~~~~~~~~~~~~~~~~
+
+The controller divides its 256 us frame into eight slots of 32 us (section 5). The table gives the events
+of slot k from the master edge at which SLOT changes to k. Every output changes on a master edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Time into slot k
+     - Master cycles
+   * - SLOT = k, the chip's DAC puts channel k's value on the line
+     - 0
+     - 0
+   * - RSEL[k] rises
+     - 100 ns
+     - GAP_CYCLES = 2
+   * - SAMPLE[k] rises
+     - 2 us
+     - LEAD_CYCLES = 40
+   * - SAMPLE[k] falls
+     - 3 us
+     - LEAD_CYCLES + STROBE_CYCLES = 60
+   * - CONVERT, the ADC samples RBK (one cycle)
+     - 31 us to 31.05 us
+     - SLOT_CYCLES - CONVERT_LEAD_CYCLES = 620
+   * - RSEL[k] falls
+     - 31.9 us
+     - SLOT_CYCLES - GAP_CYCLES = 638
+   * - SLOT = k + 1
+     - 32 us
+     - SLOT_CYCLES = 640
+
+RSEL of one channel falls 200 ns before RSEL of the next rises. gs_rbkmux's level shifters take about
+3 ns, so two gates never conduct at once.
+
+12.3 Bias distribution and readback multiplexer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+gs_ibdist takes the 5 uA into an NMOS diode with a self-biased NMOS cascode, mirrors half of it into a
+stacked PMOS reference, and sources 5 uA from each of eight cascoded PMOS outputs into a channel's IBIAS
+diode. The cascode keeps the mirror's drain voltages equal at every corner, so the outputs sit within
+0.1 % of 5 uA before mismatch and keep it over the channel's whole IBIAS range. Its budget of 2.5 %
+leaves gs_bias (2.1 % at ff_hot) every block's bias within 5 %.
+
+Each of the eight gates of gs_rbkmux is an NMOS in parallel with two PMOS in series, driven by a level
+shifter from its 1.2 V RSEL. While a gate is off, the node between the two PMOS is clamped to VSSA and
+the line-side PMOS has its gate tied to the line, so the kit's PMOS gate-induced drain leakage (several
+pA a gate at 70 C with the gate at VDDA) never reaches RBK. The line-side PMOS has its n-well on RBK, which
+the layout must draw for each gate. The selected gs_rbk drives its gate and the 10 pF line, and RBK
+settles to within 0.1 mV of it about 3 us into the slot, long before CONVERT.
+
+12.4 Characteristics
+~~~~~~~~~~~~~~~~~~~~
+
+@@TABLE@@
+
+12.5 Array effect
+~~~~~~~~~~~~~~~~~
+
+Bench ``array`` (``signoff/gs_array8.toml``) runs the eight channels and, in the same deck, one more
+gs_channel alone. All are strobed at once from their DAC lines at VREF + 0.5 V, which loads VREF hardest
+and in one direction, every EN rises at 3.1 us, and the currents are averaged over ten periods from
+3.4 us, three periods after EN. The array effect is the largest difference between an array channel's
+current and the lone channel's, in percent of the 1 uA full scale. The two sides differ in the
+following, and in nothing else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Item
+     - Array
+     - Channel alone
+   * - VREF
+     - VDDA/2 through 100 Ohm with 100 pF, shared by eight arms A
+     - The same, its own
+   * - Supplies
+     - VDDA and VDDD through 1 Ohm each, no decoupling, shared by eight channels
+     - The same, its own
+   * - Bias
+     - gs_ibdist from one 5 uA source
+     - An ideal 5 uA source
+   * - CLK
+     - One sg13g2_buf_4 driving the line to eight channel buffers
+     - One sg13g2_buf_4
+   * - DAC line
+     - 1 kOhm with 5 pF and eight hold switches
+     - 1 kOhm with 5 pF and one hold switch
+
+gs_ibdist needs about 2 us after the supplies to charge the gates of its outputs, and the bench strobes
+only after that (design note 29). The effect reads -0.106 % at tt, just outside the row's 0.1 %, and the
+row stands open in ``signoff/pending``. Of it, VREF takes 0.006 % and the undecoupled 1 Ohm supply wiring
+about 0.075 % (design note 31), so a chip that decouples VDDA and VDDD at the array will see less. The
+figures at ss_cold and ff_hot come from ``make array_corners`` and are in section 12.4. A current error
+common to the eight channels is trimmed like that of one channel. The coupling of one channel's DAC
+value into another's HOLD is the subject of bench ``dac_line`` and is not part of the array effect.

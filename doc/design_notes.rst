@@ -815,3 +815,45 @@ less than a tenth of its row's limit.
 The dac_line bench's first deck set ``xtrtol=1`` itself, which ngspice otherwise takes for the XSPICE
 bridges of d_cosim. With a 5 MHz master clock the controller runs the same RTL with a slot of five cycles
 (1 us), a one-cycle lead and a two-cycle strobe.
+
+31. Array effect: three attempts, still 0.106 %
+-----------------------------------------------
+
+Row ``array_effect`` asks that a channel's current in the array differ from the same channel alone by at
+most 0.1 % of full scale, with all eight channels at VREF + 0.5 V. The table lists the attempts, each one
+run of bench ``array`` at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Attempt
+     - Change
+     - Array, alone (uA)
+     - Effect (%)
+   * - 1
+     - First bench: strobe at 0.6 us, window 2.0 to 3.0 us
+     - 1.01627, 1.01342
+     - +0.285
+   * - 2
+     - Strobe at 2.0 us, window 3.4 to 4.4 us, once gs_ibdist has settled (note 29)
+     - 1.01090, 1.01320
+     - -0.232
+   * - 3
+     - One sg13g2_buf_4 for each channel's CLK inside gs_array8
+     - 1.01158, 1.01264
+     - -0.106
+
+The runs of note 29 at the first timing showed that CLK driven from ideal sources in place of the
+buffers moved the effect by +0.23 %: one buffer driving eight gs_nol slowed the CLK edge, and the
+channel's current follows the edge of CLK by about 0.1 % (the channel alone read 1.01342 uA from a
+buffer and 1.01251 uA from an ideal source). A buffer for each channel gives every gs_nol the edge it has
+alone, which took the effect from -0.232 to -0.106 %. With attempt 3 and VREF from an ideal source the
+effect read -0.100 %, so VREF's 100 Ohm takes 0.006 %. Removing the 1 Ohm of supply wiring at the first
+timing moved the effect by +0.075 %: the bench gives the array and the lone channel each 1 Ohm of
+wiring without decoupling, so eight channels' edge currents on the array's wiring bounce VDDA and VDDD
+eight times as far. The rest, about 0.025 %, lies within the numerical floor of note 29.
+
+The next step is decoupling of VDDA and VDDD inside gs_array8, sized from the edge charge of eight
+channels, with the bench's 1 Ohm left as it is. It was not tried here, so the row stays open in
+``signoff/pending`` with -0.106 %.
