@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------------------------------
-.. datasheet.rst   Galvanostatic stimulation channel
+.. datasheet.rst   Galvanostatic stimulation channel and array
 .. ---------------------------------------------------------------------------------------------------
 
 crestrangepump galvanostatic stimulation channel
@@ -22,8 +22,9 @@ design follows the bridged switched-capacitor Howland pump of "A 64-channel, 1.1
 Potentiostat for Parallel Electrochemical Monitoring" (sections II.B and III).
 
 The IP is delivered as the SPICE netlists in ``cells/`` with the layouts of the Howland amplifier, the
-capacitor quad and the non-overlap generator, the controller ``rtl/gs_ctrl.sv`` that serves eight
-channels, and the real-number model ``model/gs_channel.sv`` for the chip's simulations.
+capacitor quad and the non-overlap generator, the eight-channel array ``cells/gs_array8.spice`` on one DAC
+line and one readback line (section 12), the controller ``rtl/gs_ctrl.sv`` that serves eight channels,
+and the real-number model ``model/gs_channel.sv`` for the chip's simulations.
 
 2. Block diagram
 ----------------
@@ -176,7 +177,7 @@ charge. The table gives the figures.
      - Extracted quad and amplifier, bench ``n_leak``, ``signoff sim signoff/gs_channel.toml n_leak``
 
 4.6 Least electrode capacitance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ELEC must carry more capacitance than N. With a purely resistive load the bridged quad shows the
 difference as its load capacitance, and a negative difference is unstable. While the channel runs, the
@@ -521,16 +522,16 @@ their schematics. A dash marks a corner at which the row does not run.
    * - function_tt
      - ``channel.gain_err_pct``
      - -5 to 5 %
-     - 0.9268
+     - 0.9263
      - -
      - -
      - extracted core
    * - function
      - ``channel.gain_err_pct``
      - -15 to 15 %
-     - 0.9268
+     - 0.9263
      - 10.09
-     - -8.42
+     - -8.421
      - extracted core
    * - model_agreement
      - ``model.gain_err_pct``
@@ -612,14 +613,14 @@ their schematics. A dash marks a corner at which the row does not run.
    * - ctrl_setup
      - ``ctrl_flow.setup_slack_ns``
      - >= 0 ns
-     - 21.25
+     - 21.17
      - -
      - -
      - routed controller
    * - ctrl_hold
      - ``ctrl_flow.hold_slack_ns``
      - >= 0 ns
-     - 0.1042
+     - 0.104
      - -
      - -
      - routed controller
@@ -630,6 +631,97 @@ their schematics. A dash marks a corner at which the row does not run.
      - -
      - -
      - routed controller
+   * - dac_line_prev
+     - ``dac_line.prev_uv``
+     - <= 50 uV
+     - 2
+     - 3.4
+     - 1
+     - schematic
+   * - dac_line_strobe
+     - ``dac_line.strobe_uv``
+     - <= 20 uV
+     - 1
+     - 0
+     - 1
+     - schematic
+   * - rbk_mux_settle
+     - ``rbk_mux.settle_mv``
+     - <= 0.1 mV
+     - 5.1e-06
+     - 1.6e-06
+     - 0.0003084
+     - schematic
+   * - rbk_mux_error
+     - ``rbk_mux.error_mv``
+     - <= 1 mV
+     - 0.04235
+     - 0.03032
+     - 0.1084
+     - schematic
+   * - rbk_mux_pm
+     - ``rbk_mux.pm_deg``
+     - >= 60 deg
+     - 71.34
+     - 72.58
+     - 67.09
+     - schematic
+   * - rbk_mux_step
+     - ``rbk_mux.overshoot_pct``
+     - <= 10 %
+     - 2.079
+     - 1.706
+     - 3.453
+     - schematic
+   * - rbk_mux_break
+     - ``rbk_mux.gap_ns``
+     - >= 0 ns
+     - 197.2
+     - 197.3
+     - 197.3
+     - schematic
+   * - rbk_mux_leak
+     - ``rbk_mux.leak_pa``
+     - <= 1 pA
+     - 0.09865
+     - 0.0594
+     - 0.3851
+     - schematic
+   * - rbk_mux_power
+     - ``rbk_mux.power_uw``
+     - <= 20 uW
+     - 0.01168
+     - 0.009967
+     - 0.01499
+     - schematic
+   * - ibdist
+     - ``ibdist.err_pct``
+     - <= 2.5 %
+     - 0.007761
+     - 0.0008516
+     - 0.06017
+     - schematic
+   * - ibdist_samples
+     - ``ibdist.err_pct``
+     - <= 2.5 %
+     - 1.281
+     - -
+     - -
+     - schematic
+   * - ibdist_supply
+     - ``ibdist.idd_ua``
+     - <= 50 uA
+     - 47.5
+     - 47.5
+     - 47.53
+     - schematic
+   * - ibdist_compliance
+     - ``ibdist.compliance_pct``
+     - <= 0.5 %
+     - 0.000191
+     - 0.0002099
+     - 0.0001942
+     - schematic
    * - en_park_low
      - ``channel.vo_pre_min_v``
      - >= 0.4 V
@@ -640,8 +732,8 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_park_high
      - ``channel.vo_pre_max_v``
      - <= 2.6 V
-     - 1.663
-     - 1.515
+     - 1.664
+     - 1.516
      - 1.812
      - extracted core
    * - en_rail
@@ -661,9 +753,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first
      - ``channel.first_err_pct``
      - <= 5 %
-     - 0.1834
-     - 0.149
-     - 0.2041
+     - 0.1836
+     - 0.1466
+     - 0.1962
      - extracted core
    * - en_park_low_lr
      - ``channel_lr.vo_pre_min_v``
@@ -691,7 +783,7 @@ their schematics. A dash marks a corner at which the row does not run.
      - <= 10 %
      - 0.03203
      - 0.01201
-     - 0.06605
+     - 0.07605
      - schematic
    * - step_hamp
      - ``hamp_step.overshoot_pct``
@@ -748,6 +840,27 @@ their schematics. A dash marks a corner at which the row does not run.
      - 3.799
      - 3.627
      - 4.159
+     - extracted core
+   * - array_function_tt
+     - ``array.err_pct``
+     - -5 to 5 %
+     - 1.163
+     - -
+     - -
+     - extracted core
+   * - array_effect
+     - ``array.effect_pct``
+     - -0.1 to 0.1 %
+     - -0.1041
+     - -
+     - -
+     - extracted core
+   * - array_power
+     - ``array.power_mw``
+     - <= 26.4 mW
+     - 21.26
+     - -
+     - -
      - extracted core
 
 
@@ -1033,8 +1146,8 @@ The supply current at typical, high range and 10 MHz is budgeted per block as be
 ----------
 
 The Howland amplifier, the capacitor quad and the non-overlap generator are drawn by the klayout.db
-scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_channel.toml`` simulates
-their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
+scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_channel.toml`` and
+``signoff/gs_array8.toml`` simulates their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
 the CI run of 0728f5d named in ``README.md``.
@@ -1180,7 +1293,119 @@ settles to within 0.1 mV of it about 3 us into the slot, long before CONVERT.
 12.4 Characteristics
 ~~~~~~~~~~~~~~~~~~~~
 
-@@TABLE@@
+The table gives the array's rows with their worst figure at each corner. The figures at tt and every
+figure of the short benches come from the CI run of commit c0eec92 named in ``README.md``. The array
+transient at ss_cold and ff_hot comes from ``make array_corners`` on the same commit
+(``doc/records/array.csv``), marked "record": there ``array_function_tt`` is no limit, since the
+channel's row ``function`` holds the untrimmed gain of the outer corners to 15 %. "Extracted core" means
+that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - ``array_function_tt``
+     - -5 to 5 %
+     - 1.163
+     - 10.33 (record)
+     - -8.162 (record)
+     - extracted core
+   * - ``array_effect``
+     - -0.1 to 0.1 %
+     - -0.1041
+     - -0.1513 (record)
+     - -0.1667 (record)
+     - extracted core
+   * - ``array_power``
+     - <= 26.4 mW
+     - 21.26
+     - 17.73 (record)
+     - 25.17 (record)
+     - extracted core
+   * - ``dac_line_prev``
+     - <= 50 uV
+     - 2
+     - 3.4
+     - 1
+     - schematic
+   * - ``dac_line_strobe``
+     - <= 20 uV
+     - 1
+     - 0
+     - 1
+     - schematic
+   * - ``rbk_mux_settle``
+     - <= 0.1 mV
+     - 5.1e-06
+     - 1.6e-06
+     - 0.0003084
+     - schematic
+   * - ``rbk_mux_error``
+     - <= 1 mV
+     - 0.04235
+     - 0.03032
+     - 0.1084
+     - schematic
+   * - ``rbk_mux_pm``
+     - >= 60 deg
+     - 71.34
+     - 72.58
+     - 67.09
+     - schematic
+   * - ``rbk_mux_step``
+     - <= 10 %
+     - 2.079
+     - 1.706
+     - 3.453
+     - schematic
+   * - ``rbk_mux_break``
+     - >= 0 ns
+     - 197.2
+     - 197.3
+     - 197.3
+     - schematic
+   * - ``rbk_mux_leak``
+     - <= 1 pA
+     - 0.09865
+     - 0.0594
+     - 0.3851
+     - schematic
+   * - ``rbk_mux_power``
+     - <= 20 uW
+     - 0.01168
+     - 0.009967
+     - 0.01499
+     - schematic
+   * - ``ibdist``
+     - <= 2.5 %
+     - 0.007761
+     - 0.0008516
+     - 0.06017
+     - schematic
+   * - ``ibdist_samples``
+     - <= 2.5 %
+     - 1.281
+     - -
+     - -
+     - schematic
+   * - ``ibdist_supply``
+     - <= 50 uA
+     - 47.5
+     - 47.5
+     - 47.53
+     - schematic
+   * - ``ibdist_compliance``
+     - <= 0.5 %
+     - 0.000191
+     - 0.0002099
+     - 0.0001942
+     - schematic
 
 12.5 Array effect
 ~~~~~~~~~~~~~~~~~
@@ -1216,9 +1441,9 @@ following, and in nothing else.
      - 1 kOhm with 5 pF and one hold switch
 
 gs_ibdist needs about 2 us after the supplies to charge the gates of its outputs, and the bench strobes
-only after that (design note 29). The effect reads -0.106 % at tt, just outside the row's 0.1 %, and the
-row stands open in ``signoff/pending``. Of it, VREF takes 0.006 % and the undecoupled 1 Ohm supply wiring
-about 0.075 % (design note 31), so a chip that decouples VDDA and VDDD at the array will see less. The
-figures at ss_cold and ff_hot come from ``make array_corners`` and are in section 12.4. A current error
-common to the eight channels is trimmed like that of one channel. The coupling of one channel's DAC
-value into another's HOLD is the subject of bench ``dac_line`` and is not part of the array effect.
+only after that (design note 29). The effect reads -0.104 % at tt, just outside the row's 0.1 %, and the
+row stands open in ``signoff/pending``. The record reads -0.151 % at ss_cold and -0.167 % at ff_hot. Of
+the effect at tt, VREF takes 0.006 % and the undecoupled 1 Ohm supply wiring about 0.075 % (design note
+31), so a chip that decouples VDDA and VDDD at the array will see less. A current error common to the
+eight channels is trimmed like that of one channel. The coupling of one channel's DAC value into
+another's HOLD is the subject of bench ``dac_line`` and is not part of the array effect.

@@ -816,7 +816,7 @@ The dac_line bench's first deck set ``xtrtol=1`` itself, which ngspice otherwise
 bridges of d_cosim. With a 5 MHz master clock the controller runs the same RTL with a slot of five cycles
 (1 us), a one-cycle lead and a two-cycle strobe.
 
-31. Array effect: three attempts, still 0.106 %
+31. Array effect: three attempts, still 0.104 %
 -----------------------------------------------
 
 Row ``array_effect`` asks that a channel's current in the array differ from the same channel alone by at
@@ -856,4 +856,6 @@ eight times as far. The rest, about 0.025 %, lies within the numerical floor of 
 
 The next step is decoupling of VDDA and VDDD inside gs_array8, sized from the edge charge of eight
 channels, with the bench's 1 Ohm left as it is. It was not tried here, so the row stays open in
-``signoff/pending`` with -0.106 %.
+``signoff/pending``. The hand run of attempt 3 read -0.106 %, and the CI run of the committed gs_array8,
+whose buffers stand in another order in the netlist, read -0.104 %. ``make array_corners`` on the same
+commit read -0.151 % at ss_cold and -0.167 % at ff_hot.

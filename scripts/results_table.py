@@ -18,7 +18,7 @@ SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured":
 BENCH_SOURCES = {"ctrl_tb": "RTL in Icarus", "ctrl_reset": "RTL in Icarus", "ctrl_flow": "routed controller",
                  "model": "model against extracted core"}
 # signoff's values table names the netlist kind only, so the benches that simulate no drawn block are listed
-SCHEMATIC_BENCHES = {"hold", "rbk_trim", "inbuf_ac", "guard_ac", "rbk_ac", "bias_dc"}
+SCHEMATIC_BENCHES = {"hold", "rbk_trim", "inbuf_ac", "guard_ac", "rbk_ac", "bias_dc", "dac_line", "rbk_mux", "ibdist"}
 
 
 def rows_of(config):

@@ -72,8 +72,8 @@ run.
 | hold_droop | `hold.droop_mv` | <= 1 mV | 0.004953 | 0.002684 | 0.07442 | schematic |
 | readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
 | power | `power.power_mw` | <= 3.3 mW | 2.655 | - | - | extracted core |
-| function_tt | `channel.gain_err_pct` | -5 to 5 % | 0.9268 | - | - | extracted core |
-| function | `channel.gain_err_pct` | -15 to 15 % | 0.9268 | 10.09 | -8.42 | extracted core |
+| function_tt | `channel.gain_err_pct` | -5 to 5 % | 0.9263 | - | - | extracted core |
+| function | `channel.gain_err_pct` | -15 to 15 % | 0.9263 | 10.09 | -8.421 | extracted core |
 | model_agreement | `model.gain_err_pct` | <= 3 % | 0.3921 | 0.4366 | 0.0837 | model against extracted core |
 | loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.003256 | 0.001361 | 0.008652 | extracted core |
 | loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.003253 | 0.00137 | 0.008661 | extracted core |
@@ -85,18 +85,31 @@ run.
 | pm_rbk | `rbk_ac.pm_deg` | >= 60 deg | 65.61 | 66.85 | 63.67 | schematic |
 | ctrl_bench | `ctrl_tb.failures` | <= 0 | 0 | - | - | RTL in Icarus |
 | ctrl_reset | `ctrl_reset.unknown_outputs` | <= 0 | 0 | - | - | RTL in Icarus |
-| ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | 21.25 | - | - | routed controller |
-| ctrl_hold | `ctrl_flow.hold_slack_ns` | >= 0 ns | 0.1042 | - | - | routed controller |
+| ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | 21.17 | - | - | routed controller |
+| ctrl_hold | `ctrl_flow.hold_slack_ns` | >= 0 ns | 0.104 | - | - | routed controller |
 | ctrl_route | `ctrl_flow.route_violations` | <= 0 | 0 | - | - | routed controller |
+| dac_line_prev | `dac_line.prev_uv` | <= 50 uV | 2 | 3.4 | 1 | schematic |
+| dac_line_strobe | `dac_line.strobe_uv` | <= 20 uV | 1 | 0 | 1 | schematic |
+| rbk_mux_settle | `rbk_mux.settle_mv` | <= 0.1 mV | 5.1e-06 | 1.6e-06 | 0.0003084 | schematic |
+| rbk_mux_error | `rbk_mux.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
+| rbk_mux_pm | `rbk_mux.pm_deg` | >= 60 deg | 71.34 | 72.58 | 67.09 | schematic |
+| rbk_mux_step | `rbk_mux.overshoot_pct` | <= 10 % | 2.079 | 1.706 | 3.453 | schematic |
+| rbk_mux_break | `rbk_mux.gap_ns` | >= 0 ns | 197.2 | 197.3 | 197.3 | schematic |
+| rbk_mux_leak | `rbk_mux.leak_pa` | <= 1 pA | 0.09865 | 0.0594 | 0.3851 | schematic |
+| rbk_mux_power | `rbk_mux.power_uw` | <= 20 uW | 0.01168 | 0.009967 | 0.01499 | schematic |
+| ibdist | `ibdist.err_pct` | <= 2.5 % | 0.007761 | 0.0008516 | 0.06017 | schematic |
+| ibdist_samples | `ibdist.err_pct` | <= 2.5 % | 1.281 | - | - | schematic |
+| ibdist_supply | `ibdist.idd_ua` | <= 50 uA | 47.5 | 47.5 | 47.53 | schematic |
+| ibdist_compliance | `ibdist.compliance_pct` | <= 0.5 % | 0.000191 | 0.0002099 | 0.0001942 | schematic |
 | en_park_low | `channel.vo_pre_min_v` | >= 0.4 V | 1.652 | 1.504 | 1.8 | extracted core |
-| en_park_high | `channel.vo_pre_max_v` | <= 2.6 V | 1.663 | 1.515 | 1.812 | extracted core |
+| en_park_high | `channel.vo_pre_max_v` | <= 2.6 V | 1.664 | 1.516 | 1.812 | extracted core |
 | en_rail | `channel.rail_ns` | <= 10 ns | 0 | 0 | 0 | extracted core |
 | en_after_strobe | `channel.en_before_strobe` | <= 0 | 0 | 0 | 0 | extracted core |
-| en_first | `channel.first_err_pct` | <= 5 % | 0.1834 | 0.149 | 0.2041 | extracted core |
+| en_first | `channel.first_err_pct` | <= 5 % | 0.1836 | 0.1466 | 0.1962 | extracted core |
 | en_park_low_lr | `channel_lr.vo_pre_min_v` | >= 0.4 V | 1.648 | 1.498 | 1.798 | extracted core |
 | en_park_high_lr | `channel_lr.vo_pre_max_v` | <= 2.6 V | 1.738 | 1.552 | 1.869 | extracted core |
 | en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 1.388 | 10.77 | 8.759 | extracted core |
-| step_inbuf | `inbuf_ac.overshoot_pct` | <= 10 % | 0.03203 | 0.01201 | 0.06605 | schematic |
+| step_inbuf | `inbuf_ac.overshoot_pct` | <= 10 % | 0.03203 | 0.01201 | 0.07605 | schematic |
 | step_hamp | `hamp_step.overshoot_pct` | <= 10 % | 2.359 | 2.091 | 2.678 | extracted core |
 | step_guard | `guard_ac.overshoot_pct` | <= 10 % | 0 | 0 | 0 | schematic |
 | step_rbk | `rbk_ac.overshoot_pct` | <= 10 % | 2.298 | 1.37 | 3.989 | schematic |
@@ -105,6 +118,9 @@ run.
 | noise_hr | `noise.hr_pa` | <= 1000 pA | 103.1 | 99.89 | 141.6 | extracted core |
 | noise_lr | `noise.lr_fa` | <= 100 fA | 9.634 | 9.217 | 11.22 | extracted core |
 | noise_lr100 | `noise.lr100_fa` | <= 5 fA | 3.799 | 3.627 | 4.159 | extracted core |
+| array_function_tt | `array.err_pct` | -5 to 5 % | 1.163 | - | - | extracted core |
+| array_effect | `array.effect_pct` | -0.1 to 0.1 % | -0.1041 | - | - | extracted core |
+| array_power | `array.power_mw` | <= 26.4 mW | 21.26 | - | - | extracted core |
 
 
 The drawn blocks' own configurations gave the figures below in the same run, on the extracted layout.
@@ -121,9 +137,18 @@ The drawn blocks' own configurations gave the figures below in the same run, on 
 
 At tt the low-range rows (`lr_error`, `fa500`) read 0 by construction. The trim and the measurement use
 the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `at_trim_conditions = 1`.
-`hr_rout` runs its 20 mismatch samples at tt only. The three planted faults of
+`hr_rout` runs its 20 mismatch samples at tt only. The four planted faults of
 `signoff/gs_channel.toml` were caught (`bridge_b_one_unit` by `loop_pole_hi`, `ctrl_en_before_strobe` by
-`ctrl_bench`, `quad_on_hold` by `model_agreement`), and that of `gs_scquad` by `scquad_epsilon`.
+`ctrl_bench`, `quad_on_hold` by `model_agreement`, `ibdist_short_finger` by `ibdist`), and that of
+`gs_scquad` by `scquad_epsilon`.
+
+The array's transient, bench `array`, has a configuration of its own, `signoff/gs_array8.toml`, because
+signoff starts a configuration's benches in the order of its rows, the locked rows first, and in
+`signoff/gs_channel.toml` this run of about 20 CPU-minutes would start only after every channel bench.
+Its rows run at tt. `make array_corners` runs the same deck at ss_cold and ff_hot and writes
+`doc/records/array.csv` (datasheet section 12.4), where `array_function_tt` is not a limit: the untrimmed
+gain of every corner is held by row `function` of the channel (15 %). The short array benches
+(`dac_line`, `rbk_mux`, `ibdist`) run at every corner in `signoff/gs_channel.toml`.
 
 The sign-off's step control follows each row's limit (design note 21). The trim and linearity decks
 run at `reltol=3e-4`, which shifts every current alike, and the trim or the end-point line takes the
@@ -132,8 +157,12 @@ range runs at ngspice's default current and charge tolerances, which moved `lr_e
 0.10 to 0.30 % against a limit of 10 %. `hr_rout` and `model` keep `reltol=1e-4`, because their figures
 follow a current itself. The untrimmed gain of `channel` reads 0.93 % at tt against 1.14 % at
 `reltol=1e-4`. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
-ngspice has no periodic noise analysis (datasheet section 6.1). `signoff/pending` holds only the parts of the
-eight-channel array, which are not yet built.
+ngspice has no periodic noise analysis (datasheet section 6.1).
+
+`signoff/pending` holds one row, `array_effect`. A channel's current in the array differs from the same
+channel alone by -0.104 % of full scale at tt, against 0.1 %, after three recorded attempts (design note
+31). The array's undecoupled 1 Ohm of supply wiring in the bench takes about 0.075 % of it, and
+decoupling inside gs_array8 is the next step, so gs_array8 ends SIGNOFF OPEN.
 
 ## Use
 
