@@ -163,9 +163,9 @@ charge. The table gives the figures.
      - Value
      - Source
    * - Charge into ELEC per volt of HOLD step, EN low
-     - 202.4 fF/V at tt (182.6 at ff_hot to 221.9 at ss_cold)
+     - 205.9 fF/V at tt (185.4 at ff_hot to 226.3 at ss_cold)
      - Extracted core, bench ``channel`` (``strobe_minus_ff``, the strobe of VREF - 0.5 V with EN low),
-       CI run of 0728f5d
+       CI run of c0eec92
    * - Charge out of ELEC at the first CLK periods after a power-up with CLK stopped (tt, 3.3 V)
      - 0.33 pC
      - Schematic, review case V2 of ``doc/design_review.rst``
@@ -448,8 +448,9 @@ besides fillers (126 flip-flops) in 14,385 um2 of a 190 um square die. The figur
 
 The table gives every row of the specification's limits file and of the project's own, with its limit
 and its worst figure at each corner, over the temperatures and mismatch samples that the row runs there.
-It is written by ``scripts/results_table.py`` from the CI run of commit 0728f5d named in ``README.md``
-(``.ci/run`` on a clean clone pinned to two cores, 89 minutes, verdict ``SIGNOFF PASS gs_channel``). "Extracted core" means
+It is written by ``scripts/results_table.py`` from the CI run of commit c0eec92 named in ``README.md``
+(``.ci/run`` on a clean clone on six cores, verdicts ``SIGNOFF PASS gs_channel`` and ``SIGNOFF OPEN
+gs_array8`` on row ``array_effect``). The array transient's rows (``signoff/gs_array8.toml``) come last. "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout and the other blocks from
 their schematics. A dash marks a corner at which the row does not run.
 
@@ -880,8 +881,8 @@ enters through gs_inbuf as a new value every 256 us, or every CLK period where t
 parts are uncorrelated and add in power over 0.1 to 10 Hz.
 
 The table gives the rms noise over 0.1 to 10 Hz with its parts. The figures come from
-``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38 (the CI run of 0728f5d
-reads the same), with gs_hamp and
+``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38 (the CI runs of 0728f5d
+and c0eec92 read the same), with gs_hamp and
 gs_scquad from their extracted layout and gs_inbuf and gs_bias from their schematics.
 
 .. list-table::
@@ -1046,7 +1047,7 @@ as one charge packet each CLK period, spread over the period, which settles towa
 the loop's per-period pole. With EN low no switched charge flows, but every step of VIN moves
 C_bridge * dV into ELEC. HOLD tracks DAC while SAMPLE is high and then keeps the value with its pedestal
 and its droop. GUARD and RBK follow ELEC with their offsets. The table lists the parameters with the
-values that bench ``model`` took from the block runs at tt in the CI run of 0728f5d.
+values that bench ``model`` took from the block runs at tt in the CI runs of 0728f5d and c0eec92.
 
 .. list-table::
    :header-rows: 1
@@ -1150,7 +1151,7 @@ scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_ch
 ``signoff/gs_array8.toml`` simulates their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
-the CI run of 0728f5d named in ``README.md``.
+the CI run of c0eec92 named in ``README.md``.
 
 .. list-table::
    :header-rows: 1

@@ -859,3 +859,15 @@ channels, with the bench's 1 Ohm left as it is. It was not tried here, so the ro
 ``signoff/pending``. The hand run of attempt 3 read -0.106 %, and the CI run of the committed gs_array8,
 whose buffers stand in another order in the netlist, read -0.104 %. ``make array_corners`` on the same
 commit read -0.151 % at ss_cold and -0.167 % at ff_hot.
+
+32. Sign-off time with the array on two cores
+---------------------------------------------
+
+``.ci/run`` of c0eec92 pinned to two cores ran beside a run of the same commit on cores 2 to 7 for its
+first 45 minutes and beside ``make array_corners`` on cores 6 and 7 for 19 more. @@T2NOTE@@ The run
+before the array (0728f5d) took 89 minutes alone. The array adds the 21-minute transient of
+``signoff/gs_array8.toml`` and, at every corner, ``dac_line`` (3 minutes), ``rbk_mux`` (under 2) and
+``ibdist`` (seconds), against the savings of note 30 (about 8 CPU-minutes). The faster settings of note
+30 do not bring the sign-off back under 100 minutes, so the time stays open in ``signoff/pending`` as
+``ci_time``. Longer steps in the trim benches were tried in note 21 and moved their figures too far, and
+``hr_rout``'s 20 samples, about a third of the whole, are set by the locked row.

@@ -46,17 +46,20 @@ layer at the electrode. The datasheet is `doc/datasheet.rst`, with the array in 
 
 ## Results
 
-The table lists every locked row of `signoff/gs_channel.limits.toml` and the project's own rows, with the
-worst figure at each corner (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the
-temperatures and mismatch samples that a row runs at that corner. The table is written by
-`scripts/results_table.py` from `build/signoff/gs_channel/spec/values.csv` of `.ci/run` on a clean clone
-of commit 0728f5d (HOME empty, `../shared` beside it) pinned to two cores with `taskset -c 0,1`, which
-exited 0 in 5364 s (89 minutes). In it `signoff run signoff/gs_channel.toml` ended with the line
+The table lists every locked row of `signoff/gs_channel.limits.toml` and the project's own rows, those of
+the array transient (`signoff/gs_array8.toml`) last, with the worst figure at each corner (tt: 3.3 V,
+27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the temperatures and mismatch samples that a
+row runs at that corner. The table is written by `scripts/results_table.py` from the `values.csv` files of
+`.ci/run` on a clean clone of commit c0eec92 (HOME empty, `../shared` beside it) pinned to cores 2 to 7
+with `taskset -c 2-7`, which exited 0 in 2721 s (45 minutes). In it `signoff run` ended with
 `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
-three of its planted faults caught, and the drawn blocks' configurations ended SIGNOFF PASS gs_hamp,
-SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad. The same `.ci/run` on all eight cores, on a clean clone of commit 24037db (0728f5d with
-only documents and `signoff/pending` changed), exited 0 in 1554 s (26 minutes) with every configuration
-at SIGNOFF PASS and the same figures. Only SIGNOFF PASS is a sign-off.
+four of its planted faults caught, SIGNOFF PASS gs_hamp, SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad,
+and `SIGNOFF OPEN gs_array8 (not signed off)` on the one pending row `array_effect`. The same `.ci/run`
+on a clean clone of c0eec92 pinned to two cores with `taskset -c 0,1` @@T2@@ The two runs
+shared the machine for their first 45 minutes, and `make array_corners` ran on cores 6 and 7 during 19
+more, so both times are longer than on a machine of their own. No run on all eight cores alone was made
+for this commit; the last one, of 24037db before the array, took 1554 s (26 minutes). Only SIGNOFF PASS
+is a sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row does not
