@@ -864,7 +864,7 @@ commit read -0.151 % at ss_cold and -0.167 % at ff_hot.
 ---------------------------------------------
 
 ``.ci/run`` of c0eec92 pinned to two cores ran beside a run of the same commit on cores 2 to 7 for its
-first 45 minutes and beside ``make array_corners`` on cores 6 and 7 for 19 more. @@T2NOTE@@ The run
+first 45 minutes and beside ``make array_corners`` on cores 6 and 7 for 19 more. It exited 0 in 6842 s (114 minutes), with the same verdicts and figures as the six-core run (2721 s). The run
 before the array (0728f5d) took 89 minutes alone. The array adds the 21-minute transient of
 ``signoff/gs_array8.toml`` and, at every corner, ``dac_line`` (3 minutes), ``rbk_mux`` (under 2) and
 ``ibdist`` (seconds), against the savings of note 30 (about 8 CPU-minutes). The faster settings of note

@@ -55,7 +55,9 @@ with `taskset -c 2-7`, which exited 0 in 2721 s (45 minutes). In it `signoff run
 `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
 four of its planted faults caught, SIGNOFF PASS gs_hamp, SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad,
 and `SIGNOFF OPEN gs_array8 (not signed off)` on the one pending row `array_effect`. The same `.ci/run`
-on a clean clone of c0eec92 pinned to two cores with `taskset -c 0,1` @@T2@@ The two runs
+on a clean clone of c0eec92 pinned to two cores with `taskset -c 0,1` exited 0 in 6842 s (114 minutes), past the
+100 minutes that the sign-off must keep (`ci_time` in `signoff/pending`), with the same verdicts and
+identical `values.csv` files. The two runs
 shared the machine for their first 45 minutes, and `make array_corners` ran on cores 6 and 7 during 19
 more, so both times are longer than on a machine of their own. No run on all eight cores alone was made
 for this commit; the last one, of 24037db before the array, took 1554 s (26 minutes). Only SIGNOFF PASS
