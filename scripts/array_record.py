@@ -4,8 +4,8 @@
 # -----------------------------------------------------------------------------------------------------
 """array_record.py [--collect] runs bench array of signoff/gs_array8.toml at ss_cold and ff_hot, both
 at once, and writes doc/records/array.csv. Its rows hold at tt only, so signoff may report them missed
-at these corners, and the record takes the figures as printed. With --collect it reads the runs already in build/array/. On
-any failure nothing is written and the script exits 1."""
+at these corners, and the record takes the figures as printed. With --collect it reads the runs already
+in build/array/. On any failure nothing is written and the script exits 1."""
 
 import argparse
 import sys
