@@ -8,7 +8,10 @@
 
 * The array and the lone channel each get their own VDDA and VDDD through 1 Ohm of supply wiring, their
 * own VREF of VDDA/2 through 100 Ohm, DAC driver, bias source and controller buffers. Both ramp from zero
-* (uic), because with EN low the quads' top plates have no DC path.
+* (uic), because with EN low the quads' top plates have no DC path. The lone channel's CLK passes the two
+* buffers that an array channel's passes, so that both switch at the same instants and share time steps:
+* the current of one channel moves by about 0.1 % with the step control alone (design note 33), and a
+* difference of two channels is known better than that only where their edges coincide.
 
 * -----------------------------------------------------------------------------------------------------
 * supplies and shared references
@@ -108,10 +111,12 @@ Ibias_one vdda_one ibias_one 5u
 Rbias_one vdda_one ibias_one 100meg
 Cbias_one vdda_one ibias_one 1p
 Xclk_one   clk_one    clk_cmd    vddd_ctl 0 sg13g2_buf_4
+* the clock path of a channel of gs_array8: its own buffer from the channel's VDDD after the line buffer
+Xclkb_one  clkb_one   clk_one    vddd_one 0 sg13g2_buf_4
 Xrange_one range_one  range_cmd  vddd_ctl 0 sg13g2_buf_4
 Xsmp_one   sample_one sample_cmd vddd_ctl 0 sg13g2_buf_4
 Xen_one    en_one     en_cmd     vddd_ctl 0 sg13g2_buf_4
-Xone vdda_one 0 vddd_one ibias_one vref_one dac_one sample_one en_one clk_one range_one elec_dut_one guard_one
+Xone vdda_one 0 vddd_one ibias_one vref_one dac_one sample_one en_one clkb_one range_one elec_dut_one guard_one
 + rbk_one gs_channel
 Crbk_one rbk_one 0 10p
 Vam_one elec_dut_one elec_one 0

@@ -34,6 +34,18 @@ Xch5 VDDA VSSA VDDD ib5 VREF DAC SAMPLE5 EN5 clk5 RANGE ELEC5 GUARD5 rbk5 gs_cha
 Xch6 VDDA VSSA VDDD ib6 VREF DAC SAMPLE6 EN6 clk6 RANGE ELEC6 GUARD6 rbk6 gs_channel
 Xch7 VDDA VSSA VDDD ib7 VREF DAC SAMPLE7 EN7 clk7 RANGE ELEC7 GUARD7 rbk7 gs_channel
 
+* VDDA decoupling
+* One 25 pF MIM plate a channel, laid over the channel. Without it the eight channels' clock edges bounce
+* VDDA on the supply wiring and lower every current by about 0.065 % (design note 33).
+Xdec0 VDDA VSSA cap_cmim w=129u l=129u
+Xdec1 VDDA VSSA cap_cmim w=129u l=129u
+Xdec2 VDDA VSSA cap_cmim w=129u l=129u
+Xdec3 VDDA VSSA cap_cmim w=129u l=129u
+Xdec4 VDDA VSSA cap_cmim w=129u l=129u
+Xdec5 VDDA VSSA cap_cmim w=129u l=129u
+Xdec6 VDDA VSSA cap_cmim w=129u l=129u
+Xdec7 VDDA VSSA cap_cmim w=129u l=129u
+
 * readback multiplexer
 Xmux rbk0 rbk1 rbk2 rbk3 rbk4 rbk5 rbk6 rbk7 RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RBK
 + VDDA VDDD VSSA gs_rbkmux
