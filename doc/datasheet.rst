@@ -448,9 +448,9 @@ besides fillers (126 flip-flops) in 14,385 um2 of a 190 um square die. The figur
 
 The table gives every row of the specification's limits file and of the project's own, with its limit
 and its worst figure at each corner, over the temperatures and mismatch samples that the row runs there.
-It is written by ``scripts/results_table.py`` from the CI run of commit c0eec92 named in ``README.md``
-(``.ci/run`` on a clean clone on six cores, verdicts ``SIGNOFF PASS gs_channel`` and ``SIGNOFF OPEN
-gs_array8`` on row ``array_effect``). The array transient's rows (``signoff/gs_array8.toml``) come last. "Extracted core" means
+It is written by ``scripts/results_table.py`` from the CI run of commit f3effcd named in ``README.md``
+(``.ci/run`` on a clean clone on eight cores, every configuration at SIGNOFF PASS). The array
+transient's rows (``signoff/gs_array8.toml``) come last. "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout and the other blocks from
 their schematics. A dash marks a corner at which the row does not run.
 
@@ -845,14 +845,14 @@ their schematics. A dash marks a corner at which the row does not run.
    * - array_function_tt
      - ``array.err_pct``
      - -5 to 5 %
-     - 1.163
+     - 1.172
      - -
      - -
      - extracted core
    * - array_effect
      - ``array.effect_pct``
      - -0.1 to 0.1 %
-     - -0.1041
+     - -0.0748
      - -
      - -
      - extracted core
@@ -1295,9 +1295,10 @@ settles to within 0.1 mV of it about 3 us into the slot, long before CONVERT.
 ~~~~~~~~~~~~~~~~~~~~
 
 The table gives the array's rows with their worst figure at each corner. The figures at tt and every
-figure of the short benches come from the CI run of commit c0eec92 named in ``README.md``. The array
-transient at ss_cold and ff_hot comes from ``make array_corners`` on the same commit
-(``doc/records/array.csv``), marked "record": there ``array_function_tt`` is no limit, since the
+figure of the short benches come from the CI run of commit f3effcd named in ``README.md``. The array
+transient at ss_cold and ff_hot comes from ``make array_corners`` on commit c0eec92
+(``doc/records/array.csv``), marked "record". The record was made before the VDDA decoupling of design
+note 33 and has not been rerun with it. There ``array_function_tt`` is no limit, since the
 channel's row ``function`` holds the untrimmed gain of the outer corners to 15 %. "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
 
@@ -1313,13 +1314,13 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - Source
    * - ``array_function_tt``
      - -5 to 5 %
-     - 1.163
+     - 1.172
      - 10.33 (record)
      - -8.162 (record)
      - extracted core
    * - ``array_effect``
      - -0.1 to 0.1 %
-     - -0.1041
+     - -0.0748
      - -0.1513 (record)
      - -0.1667 (record)
      - extracted core
@@ -1408,6 +1409,7 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - 0.0001942
      - schematic
 
+
 12.5 Array effect
 ~~~~~~~~~~~~~~~~~
 
@@ -1429,22 +1431,26 @@ following, and in nothing else.
      - VDDA/2 through 100 Ohm with 100 pF, shared by eight arms A
      - The same, its own
    * - Supplies
-     - VDDA and VDDD through 1 Ohm each, no decoupling, shared by eight channels
-     - The same, its own
+     - VDDA and VDDD through 1 Ohm each, shared by eight channels, 25 pF of MIM from VDDA to VSSA a
+       channel inside gs_array8
+     - VDDA and VDDD through 1 Ohm each, no decoupling
    * - Bias
      - gs_ibdist from one 5 uA source
      - An ideal 5 uA source
    * - CLK
      - One sg13g2_buf_4 driving the line to eight channel buffers
-     - One sg13g2_buf_4
+     - One sg13g2_buf_4 driving the channel's own buffer
    * - DAC line
      - 1 kOhm with 5 pF and eight hold switches
      - 1 kOhm with 5 pF and one hold switch
 
 gs_ibdist needs about 2 us after the supplies to charge the gates of its outputs, and the bench strobes
-only after that (design note 29). The effect reads -0.104 % at tt, just outside the row's 0.1 %, and the
-row stands open in ``signoff/pending``. The record reads -0.151 % at ss_cold and -0.167 % at ff_hot. Of
-the effect at tt, VREF takes 0.006 % and the undecoupled 1 Ohm supply wiring about 0.075 % (design note
-31), so a chip that decouples VDDA and VDDD at the array will see less. A current error common to the
-eight channels is trimmed like that of one channel. The coupling of one channel's DAC value into
-another's HOLD is the subject of bench ``dac_line`` and is not part of the array effect.
+only after that (design note 29). The effect reads -0.075 % at tt (-0.077 % at ``reltol=1e-4``). Of the
+-0.100 % without the decoupling, the supply wiring took 0.065 % and VREF's 100 Ohm 0.010 %, while
+gs_ibdist and the DAC line's load took less than 0.002 % each (design note 33). The bounce of VDDA at
+the eight channels' clock edges, not its DC drop, moves the currents, so the chip's own decoupling of
+VDDA at the array adds to the 25 pF a channel. The lone channel's CLK passes a buffer of its own as an
+array channel's does, so that both switch at the same instants. Otherwise the step control alone moved
+the difference by up to 0.035 %. A current error common to the eight channels is trimmed like that of
+one channel. The coupling of one channel's DAC value into another's HOLD is the subject of bench
+``dac_line`` and is not part of the array effect.

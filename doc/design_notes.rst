@@ -871,3 +871,129 @@ before the array (0728f5d) took 89 minutes alone. The array adds the 21-minute t
 30 do not bring the sign-off back under 100 minutes, so the time stays open in ``signoff/pending`` as
 ``ci_time``. Longer steps in the trim benches were tried in note 21 and moved their figures too far, and
 ``hr_rout``'s 20 samples, about a third of the whole, are set by the locked row.
+
+33. Array effect: decoupling of VDDA, and the lone channel's clock path
+-----------------------------------------------------------------------
+
+The fourth attempt on row ``array_effect`` first located the effect. Each run below is the array deck at
+tt with ``reltol=1e-4``, the lone channel's CLK passed through the two buffers of an array channel (see
+below), and one of the array's shared sources made ideal. Every run read the same current in all eight
+array channels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Array deck
+     - Effect (%)
+   * - As in attempt 3
+     - -0.100
+   * - Supply wiring of the array 1 mOhm in place of 1 Ohm
+     - -0.035
+   * - VREF of the array through 1 mOhm in place of 100 Ohm
+     - -0.090
+   * - An ideal 5 uA source for each channel in place of gs_ibdist
+     - -0.099
+   * - DAC line of the array through 1 mOhm in place of 1 kOhm
+     - -0.099
+   * - All four
+     - -0.032
+
+The supply wiring takes 0.065 %. A lone channel behind 8 Ohm of wiring carries the same bounce as one of
+eight channels behind 1 Ohm, and decks of one channel (1e-4) then split it. With 1 Ohm on both supplies
+the current read 1.01352 uA, with 8 Ohm on VDDA 1.01313 uA, with 8 Ohm on VDDD 1.01352 uA, and with 5.6 mV
+of extra DC drop on VDDA 1.01354 uA. The cause is therefore the bounce of VDDA at the clock edges, not
+its DC drop. With 8 Ohm on VDDA and a capacitor from VDDA to VSSA of 12.5, 25, 50, 100 and 250 pF and
+1 nF, the current read 1.01330, 1.01345, 1.01348, 1.01354, 1.01361 and 1.01364 uA. gs_array8 now holds one
+25 pF MIM plate a channel (``cap_cmim``, 129 um square, 0.133 mm2 in all), to be laid over the channels.
+In the array it recovered less than the single-channel decks promised: the effect went from -0.100 % to
+-0.077 % at 1e-4, while ideal wiring gives -0.035 %.
+
+The step control moves the absolute current of a channel more than the row's limit. A channel alone
+read 1.01227, 1.01352, 1.01510 and 1.01648 uA at ``reltol`` 3e-4, 1e-4, 3e-5 and 1e-5, and 1.01303,
+1.01509 and 1.01645 uA at 3e-4 with ``chgtol`` 1e-15, 1e-16 and 1e-17, in place of the default 1e-14. No
+setting tried brought the current to a limit. A difference of two channels in one deck is better known,
+but only where both switch at the same instants. In the earlier bench the lone channel's CLK came from
+one buffer and an array channel's from two. With that bench the effect moved by up to 0.035 % between
+3e-4 and 1e-4. The lone channel's CLK now passes the same two buffers as an array channel's, the second
+one supplied from the lone channel's own VDDD. On its own, that second buffer moved a lone channel's
+current by 0.007 % (3e-4). The table lists the comparisons of the bench's step control, each one run of
+the array deck at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Bench and array
+     - 3e-4 (%)
+     - 1e-4 (%)
+     - Tenth of limit
+   * - Lone CLK from one buffer, no decoupling (attempt 3)
+     - -0.104
+     - -0.108
+     - 0.01 %
+   * - Lone CLK through two buffers, no decoupling
+     - -0.066
+     - -0.100
+     - not kept
+   * - Lone CLK from one buffer, 25 pF a channel
+     - -0.127
+     - -0.092
+     - not kept
+   * - Lone CLK through two buffers, 25 pF a channel (committed)
+     - -0.075
+     - -0.077
+     - kept
+
+The committed bench keeps ``reltol=3e-4`` (1017 s of CPU against 1426 s at 1e-4), since its figure moved
+by 0.002 %. The spread of the other rows shows that the effect is known to a few hundredths of a percent
+only, so the row's margin of 0.023 % is not large. Larger plates would widen it (50 pF a channel gave
+0.003 % more than 25 pF in the single-channel decks). The array's power did not change (21.26 mW).
+
+34. Sign-off time on eight cores, and what two cores would take
+---------------------------------------------------------------
+
+``.ci/run`` of f3effcd on a clean clone with HOME empty, alone on the eight cores, exited 0 in 2025 s
+(34 minutes) with every configuration at SIGNOFF PASS. ``/usr/bin/time`` around it counted 14588 s of
+user and 80 s of system CPU time, 244 CPU-minutes, so two cores need at least 122 minutes for the same
+work, past the 100 minutes that the sign-off must keep. That time was not run for this commit. The
+eight-core run also misses 30 minutes by four. Both stay open as ``ci_time``.
+
+Single runs at tt, each alone on one core, give the main costs: one ``hr_rout`` sample 148 s (20 samples,
+about 50 CPU-minutes), ``channel`` 374 s a corner, ``hr_linearity`` 407 s, ``hr_trim`` 264 s (both
+temperatures), ``lr100_trim`` 487 s, ``lr_trim`` 368 s at ss_cold, ``model`` 211 s, ``dac_line`` 167 s
+and the array transient 1017 s. The settings below were tried at one corner and none was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 30 36
+
+   * - Bench
+     - Corner
+     - Setting tried
+     - Result
+   * - hr_rout, sample 2
+     - tt
+     - ``method=trap``
+     - 121 s against 158 s, 476 MOhm against 147 MOhm, not taken
+   * - hr_rout, sample 2
+     - tt
+     - 10 ns maximum step before CLK starts (deck cut at 1.5 us)
+     - 18 s against 14 s for that part, slower
+   * - lr100_trim
+     - tt
+     - ``reltol=3e-4``
+     - stopped with a time step too small at VREF
+   * - lr_trim
+     - ss_cold
+     - ``reltol=3e-4``
+     - 280 s against 368 s, 0.632 % against 0.298 % (tenth of limit 1 %), not taken without lr100_trim
+   * - nol_gap
+     - ss_cold
+     - 2 ns maximum step in place of 0.5 ns
+     - 143 s against 157 s, figures within 0.001 ns, not taken for under one CPU-minute
+
+The aligned clock edges of note 33 made the array transient cheaper (1017 s against 1290 s). The
+remaining cost lies in benches whose step control notes 21 and 30 already set at the fastest setting that
+holds their rows, and in the 20 samples of the locked ``hr_rout`` row. Two cores within 100 minutes need
+about 50 CPU-minutes less.

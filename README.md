@@ -50,17 +50,14 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 the array transient (`signoff/gs_array8.toml`) last, with the worst figure at each corner (tt: 3.3 V,
 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the temperatures and mismatch samples that a
 row runs at that corner. The table is written by `scripts/results_table.py` from the `values.csv` files of
-`.ci/run` on a clean clone of commit c0eec92 (HOME empty, `../shared` beside it) pinned to cores 2 to 7
-with `taskset -c 2-7`, which exited 0 in 2721 s (45 minutes). In it `signoff run` ended with
+`.ci/run` on a clean clone of commit f3effcd (HOME empty, `../shared` beside it) alone on the eight cores
+of the machine, which exited 0 in 2025 s (34 minutes). In it `signoff run` ended with
 `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
-four of its planted faults caught, SIGNOFF PASS gs_hamp, SIGNOFF PASS gs_nol and SIGNOFF PASS gs_scquad,
-and `SIGNOFF OPEN gs_array8 (not signed off)` on the one pending row `array_effect`. The same `.ci/run`
-on a clean clone of c0eec92 pinned to two cores with `taskset -c 0,1` exited 0 in 6842 s (114 minutes), past the
-100 minutes that the sign-off must keep (`ci_time` in `signoff/pending`), with the same verdicts and
-identical `values.csv` files. The two runs
-shared the machine for their first 45 minutes, and `make array_corners` ran on cores 6 and 7 during 19
-more, so both times are longer than on a machine of their own. No run on all eight cores alone was made
-for this commit; the last one, of 24037db before the array, took 1554 s (26 minutes). Only SIGNOFF PASS
+four of its planted faults caught, SIGNOFF PASS gs_array8, SIGNOFF PASS gs_hamp, SIGNOFF PASS gs_nol and
+SIGNOFF PASS gs_scquad. That run used 244 CPU-minutes, so pinned to two cores it would take at least 122
+minutes, past the 100 minutes that the sign-off must keep, and on eight cores it took four minutes more
+than 30 (`ci_time` in `signoff/pending`, design note 34). No two-core run was made of this commit. The
+last one, of c0eec92 with `taskset -c 0,1` and beside other runs, exited 0 in 6842 s (114 minutes). Only SIGNOFF PASS
 is a sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
@@ -123,8 +120,8 @@ run.
 | noise_hr | `noise.hr_pa` | <= 1000 pA | 103.1 | 99.89 | 141.6 | extracted core |
 | noise_lr | `noise.lr_fa` | <= 100 fA | 9.634 | 9.217 | 11.22 | extracted core |
 | noise_lr100 | `noise.lr100_fa` | <= 5 fA | 3.799 | 3.627 | 4.159 | extracted core |
-| array_function_tt | `array.err_pct` | -5 to 5 % | 1.163 | - | - | extracted core |
-| array_effect | `array.effect_pct` | -0.1 to 0.1 % | -0.1041 | - | - | extracted core |
+| array_function_tt | `array.err_pct` | -5 to 5 % | 1.172 | - | - | extracted core |
+| array_effect | `array.effect_pct` | -0.1 to 0.1 % | -0.0748 | - | - | extracted core |
 | array_power | `array.power_mw` | <= 26.4 mW | 21.26 | - | - | extracted core |
 
 
@@ -149,7 +146,7 @@ the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `a
 
 The array's transient, bench `array`, has a configuration of its own, `signoff/gs_array8.toml`, because
 signoff starts a configuration's benches in the order of its rows, the locked rows first, and in
-`signoff/gs_channel.toml` this run of about 20 CPU-minutes would start only after every channel bench.
+`signoff/gs_channel.toml` this run of about 17 CPU-minutes would start only after every channel bench.
 Its rows run at tt. `make array_corners` runs the same deck at ss_cold and ff_hot and writes
 `doc/records/array.csv` (datasheet section 12.4), where `array_function_tt` is not a limit: the untrimmed
 gain of every corner is held by row `function` of the channel (15 %). The short array benches
@@ -164,10 +161,10 @@ follow a current itself. The untrimmed gain of `channel` reads 0.93 % at tt agai
 `reltol=1e-4`. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
 ngspice has no periodic noise analysis (datasheet section 6.1).
 
-`signoff/pending` holds one row, `array_effect`. A channel's current in the array differs from the same
-channel alone by -0.104 % of full scale at tt, against 0.1 %, after three recorded attempts (design note
-31). The array's undecoupled 1 Ohm of supply wiring in the bench takes about 0.075 % of it, and
-decoupling inside gs_array8 is the next step, so gs_array8 ends SIGNOFF OPEN.
+`signoff/pending` holds one row, `ci_time`, the sign-off's time on two and on eight cores (design note
+34). Row `array_effect` is met at -0.075 % after a fourth attempt, which put 25 pF of MIM decoupling on
+VDDA for each channel of gs_array8 and gave the bench's lone channel the clock path of an array channel
+(design note 33).
 
 ## Use
 
