@@ -1409,7 +1409,6 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - 0.0001942
      - schematic
 
-
 12.5 Array effect
 ~~~~~~~~~~~~~~~~~
 
@@ -1445,8 +1444,9 @@ following, and in nothing else.
      - 1 kOhm with 5 pF and one hold switch
 
 gs_ibdist needs about 2 us after the supplies to charge the gates of its outputs, and the bench strobes
-only after that (design note 29). The effect reads -0.075 % at tt (-0.077 % at ``reltol=1e-4``). Of the
--0.100 % without the decoupling, the supply wiring took 0.065 % and VREF's 100 Ohm 0.010 %, while
+only after that (design note 29). The effect reads -0.075 % at tt in that CI run, and -0.077 % at
+``reltol=1e-4`` in a hand run of the same deck on the extracted core. Of the -0.100 % without the
+decoupling, the supply wiring took 0.065 % and VREF's 100 Ohm 0.010 %, while
 gs_ibdist and the DAC line's load took less than 0.002 % each (design note 33). The bounce of VDDA at
 the eight channels' clock edges, not its DC drop, moves the currents, so the chip's own decoupling of
 VDDA at the array adds to the 25 pF a channel. The lone channel's CLK passes a buffer of its own as an
