@@ -122,6 +122,37 @@ Crbk_one rbk_one 0 10p
 Vam_one elec_dut_one elec_one 0
 Xel_one elec_one ce_ref guard_one 0 electrode
 
+* -----------------------------------------------------------------------------------------------------
+* charge integrators
+* -----------------------------------------------------------------------------------------------------
+* V(q_am*) = electrode charge / 1 pF, V(q_dda_*) and V(q_ddd_*) = supply charge / 10 nF (array) or 1 nF
+Fq_am0    0 q_am0    vam0     1
+Fq_am1    0 q_am1    vam1     1
+Fq_am2    0 q_am2    vam2     1
+Fq_am3    0 q_am3    vam3     1
+Fq_am4    0 q_am4    vam4     1
+Fq_am5    0 q_am5    vam5     1
+Fq_am6    0 q_am6    vam6     1
+Fq_am7    0 q_am7    vam7     1
+Fq_am_one 0 q_am_one vam_one  1
+Cq_am0    q_am0    0 1p
+Cq_am1    q_am1    0 1p
+Cq_am2    q_am2    0 1p
+Cq_am3    q_am3    0 1p
+Cq_am4    q_am4    0 1p
+Cq_am5    q_am5    0 1p
+Cq_am6    q_am6    0 1p
+Cq_am7    q_am7    0 1p
+Cq_am_one q_am_one 0 1p
+Fq_dda_arr 0 q_dda_arr vdda_arr 1
+Fq_ddd_arr 0 q_ddd_arr vddd_arr 1
+Fq_dda_one 0 q_dda_one vdda_one 1
+Fq_ddd_one 0 q_ddd_one vddd_one 1
+Cq_dda_arr q_dda_arr 0 10n
+Cq_ddd_arr q_ddd_arr 0 10n
+Cq_dda_one q_dda_one 0 1n
+Cq_ddd_one q_ddd_one 0 1n
+
 * double layers at their steady 0.2 V, grown by the discharge through Rct until EN at 3.1 us (tau 20 us)
 .ic v(xel0.ce)=0 v(xel0.dl)=0.2336
 .ic v(xel1.ce)=0 v(xel1.dl)=0.2336
@@ -133,9 +164,9 @@ Xel_one elec_one ce_ref guard_one 0 electrode
 .ic v(xel7.ce)=0 v(xel7.dl)=0.2336
 .ic v(xel_one.ce)=0 v(xel_one.dl)=0.2336
 
-.options method=gear reltol=3e-4 klu
-.save i(vam0) i(vam1) i(vam2) i(vam3) i(vam4) i(vam5) i(vam6) i(vam7) i(vam_one)
-+ v(vdda) v(vddd) i(vdda_arr) i(vddd_arr) i(vdda_one) i(vddd_one)
+.options method=gear reltol=1e-3 vntol=1e-5 klu
+.save v(q_am0) v(q_am1) v(q_am2) v(q_am3) v(q_am4) v(q_am5) v(q_am6) v(q_am7) v(q_am_one)
++ v(vdda) v(vddd) v(q_dda_arr) v(q_ddd_arr) v(q_dda_one) v(q_ddd_one)
 .tran 1n 4.4u 0 1n uic
 
 .control
@@ -146,13 +177,17 @@ run
 * ten periods after three settling periods from EN
 let begin = 3.4e-6
 let end = 4.4e-6
-meas tran q_one integ i(vam_one) from=$&begin to=$&end
+meas tran q_one_from find v(q_am_one) at=$&begin
+meas tran q_one_to   find v(q_am_one) at=$&end
+let q_one = (q_one_to - q_one_from) * 1p
 let current_one = q_one / (end - begin)
 let full_scale = 0.5 * 10e6 * 200f
 let err_pct = 0
 let effect_pct = 0
 foreach k 0 1 2 3 4 5 6 7
-  meas tran q_$k integ i(vam$k) from=$&begin to=$&end
+  meas tran q_from_$k find v(q_am$k) at=$&begin
+  meas tran q_to_$k   find v(q_am$k) at=$&end
+  let q_$k = (q_to_$k - q_from_$k) * 1p
   let current_$k = q_$k / (end - begin)
   let err_$k = (current_$k / full_scale - 1) * 100
   let effect_$k = (current_$k - current_one) / full_scale * 100
@@ -168,12 +203,19 @@ end
 let err_one_pct = (current_one / full_scale - 1) * 100
 
 * supply power of the array and of the lone channel
-let array_w = v(vdda) * i(vdda_arr) + v(vddd) * i(vddd_arr)
-let one_w = v(vdda) * i(vdda_one) + v(vddd) * i(vddd_one)
-meas tran power_arr avg array_w from=$&begin to=$&end
-meas tran power_one avg one_w from=$&begin to=$&end
-let power_mw = power_arr * 1e3
-let power_one_mw = power_one * 1e3
+* the supplies are flat over the window, so power is each supply's charge times its voltage
+meas tran vdda_level avg v(vdda) from=$&begin to=$&end
+meas tran vddd_level avg v(vddd) from=$&begin to=$&end
+foreach supply dda_arr ddd_arr dda_one ddd_one
+  meas tran q_from_$supply find v(q_$supply) at=$&begin
+  meas tran q_to_$supply   find v(q_$supply) at=$&end
+end
+let q_dda_arr = (q_to_dda_arr - q_from_dda_arr) * 10n
+let q_ddd_arr = (q_to_ddd_arr - q_from_ddd_arr) * 10n
+let q_dda_one = (q_to_dda_one - q_from_dda_one) * 1n
+let q_ddd_one = (q_to_ddd_one - q_from_ddd_one) * 1n
+let power_mw = (vdda_level * q_dda_arr + vddd_level * q_ddd_arr) / (end - begin) * 1e3
+let power_one_mw = (vdda_level * q_dda_one + vddd_level * q_ddd_one) / (end - begin) * 1e3
 
 echo "current_one = $&current_one"
 echo "err_one_pct = $&err_one_pct"

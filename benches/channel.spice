@@ -13,6 +13,10 @@ Vddd_ctl vddd_ctl 0 pwl(0 0 2u {vddd})
 Ece      ce_ref   0 vdda 0 0.5
 Vam      elec_dut elec 0
 
+* charge integrator on the ammeter, V(q_am) = charge / 1 pF
+Fq_am    0 q_am vam 1
+Cq_am    q_am 0 1p
+
 * DAC: VREF+0.5 V, then VREF-0.5 V from 6.3 us while EN is low, following VDDA/2
 Edac     dac_src  dac_offset vdda 0 0.5
 Vdac     dac_offset 0 pwl(0 0.5 6.3u 0.5 6.301u -0.5)
@@ -35,7 +39,7 @@ Actl_out [d_clk d_range d_sample d_en] [clk_cmd range_cmd sample_cmd en_cmd] ctl
 .model ctl_out dac_bridge(out_low=0 out_high={vddd} out_undef=0)
 
 .options method=gear reltol=3e-4 klu
-.save v(elec) v(vref) i(vam) v(vdda) v(xch.vo) v(xch.hold) v(sample) v(en) v(clk) v(xch.pd1)
+.save v(elec) v(vref) i(vam) v(q_am) v(vdda) v(xch.vo) v(xch.hold) v(sample) v(en) v(clk) v(xch.pd1)
 .tran 1n 14u uic
 
 .control
@@ -96,8 +100,12 @@ let strobe_from_plus  = strobe_start_plus - 50n
 let strobe_to_plus    = en_rise_plus - 50n
 let strobe_from_minus = strobe_start_minus - 50n
 let strobe_to_minus   = en_rise_minus - 50n
-meas tran q_strobe_plus  integ i(vam) from=$&strobe_from_plus to=$&strobe_to_plus
-meas tran q_strobe_minus integ i(vam) from=$&strobe_from_minus to=$&strobe_to_minus
+meas tran q_strobe_plus_from find v(q_am) at=$&strobe_from_plus
+meas tran q_strobe_plus_to   find v(q_am) at=$&strobe_to_plus
+let q_strobe_plus = (q_strobe_plus_to - q_strobe_plus_from) * 1p
+meas tran q_strobe_minus_from find v(q_am) at=$&strobe_from_minus
+meas tran q_strobe_minus_to   find v(q_am) at=$&strobe_to_minus
+let q_strobe_minus = (q_strobe_minus_to - q_strobe_minus_from) * 1p
 meas tran hold_a find v(xch.hold) at=$&strobe_from_plus
 meas tran hold_b find v(xch.hold) at=$&strobe_to_plus
 meas tran hold_c find v(xch.hold) at=$&strobe_from_minus
@@ -114,12 +122,24 @@ meas tran rail_plus  integ near_rail from=$&en_rise_plus to=$&rail_to_plus
 meas tran rail_minus integ near_rail from=$&en_rise_minus to=$&rail_to_minus
 
 * first periods after EN, against the settled periods
-meas tran q1_plus  integ i(vam) from=$&clk1_plus to=$&clk2_plus
-meas tran q2_plus  integ i(vam) from=$&clk2_plus to=$&clk3_plus
-meas tran q1_minus integ i(vam) from=$&clk1_minus to=$&clk2_minus
-meas tran q2_minus integ i(vam) from=$&clk2_minus to=$&clk3_minus
-meas tran q_plus   integ i(vam) from=$&clk10_plus to=$&clk20_plus
-meas tran q_minus  integ i(vam) from=$&clk10_minus to=$&clk20_minus
+meas tran q1_plus_from find v(q_am) at=$&clk1_plus
+meas tran q1_plus_to   find v(q_am) at=$&clk2_plus
+let q1_plus = (q1_plus_to - q1_plus_from) * 1p
+meas tran q2_plus_from find v(q_am) at=$&clk2_plus
+meas tran q2_plus_to   find v(q_am) at=$&clk3_plus
+let q2_plus = (q2_plus_to - q2_plus_from) * 1p
+meas tran q1_minus_from find v(q_am) at=$&clk1_minus
+meas tran q1_minus_to   find v(q_am) at=$&clk2_minus
+let q1_minus = (q1_minus_to - q1_minus_from) * 1p
+meas tran q2_minus_from find v(q_am) at=$&clk2_minus
+meas tran q2_minus_to   find v(q_am) at=$&clk3_minus
+let q2_minus = (q2_minus_to - q2_minus_from) * 1p
+meas tran q_plus_from find v(q_am) at=$&clk10_plus
+meas tran q_plus_to   find v(q_am) at=$&clk20_plus
+let q_plus = (q_plus_to - q_plus_from) * 1p
+meas tran q_minus_from find v(q_am) at=$&clk10_minus
+meas tran q_minus_to   find v(q_am) at=$&clk20_minus
+let q_minus = (q_minus_to - q_minus_from) * 1p
 let q_ss_plus  = q_plus / 10
 let q_ss_minus = q_minus / 10
 let first_err_1p = abs(q1_plus / q_ss_plus - 1) * 100

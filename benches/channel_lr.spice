@@ -13,6 +13,10 @@ Vddd_ctl vddd_ctl 0 pwl(0 0 2u {vddd})
 Ece      ce_ref   0 vdda 0 0.5
 Vam      elec_dut elec 0
 
+* charge integrator on the ammeter, V(q_am) = charge / 0.2 pF
+Fq_am    0 q_am vam 1
+Cq_am    q_am 0 0.2p
+
 * DAC: VREF+0.1 V, then VREF-0.1 V from 8.06 ms
 Edac     dac_src  dac_offset vdda 0 0.5
 Vdac     dac_offset 0 pwl(0 0.1 8.06m 0.1 8.06001m -0.1)
@@ -28,7 +32,7 @@ Vrange   range_cmd  0 0
 
 * step control of the low-range trim decks (design note 21)
 .options method=gear reltol=1e-4
-.save v(elec) i(vam) v(vdda) v(xch.vo) v(xch.hold)
+.save v(elec) v(q_am) v(vdda) v(xch.vo) v(xch.hold)
 .tran 2u 14m 0 40u uic
 
 .control
@@ -36,7 +40,9 @@ run
 let near_rail = (v(xch.vo) gt v(vdda) - 0.2) + (v(xch.vo) lt 0.2)
 
 * charge displaced by the second strobe with EN low
-meas tran q_strobe integ i(vam) from=8.065m to=8.079m
+meas tran q_strobe_from find v(q_am) at=8.065m
+meas tran q_strobe_to   find v(q_am) at=8.079m
+let q_strobe = (q_strobe_to - q_strobe_from) * 0.2p
 meas tran hold_a find v(xch.hold) at=8.065m
 meas tran hold_b find v(xch.hold) at=8.079m
 let strobe_ff = q_strobe / (hold_b - hold_a) * 1e15
@@ -48,10 +54,18 @@ meas tran rail_plus  integ near_rail from=2.01m to=8m
 meas tran rail_minus integ near_rail from=8.08m to=14m
 
 * first two periods after EN, against the nominal 20 fC packet
-meas tran q1_plus  integ i(vam) from=4m to=6m
-meas tran q2_plus  integ i(vam) from=6m to=8m
-meas tran q1_minus integ i(vam) from=10m to=12m
-meas tran q2_minus integ i(vam) from=12m to=14m
+meas tran q1_plus_from find v(q_am) at=4m
+meas tran q1_plus_to   find v(q_am) at=6m
+let q1_plus = (q1_plus_to - q1_plus_from) * 0.2p
+meas tran q2_plus_from find v(q_am) at=6m
+meas tran q2_plus_to   find v(q_am) at=8m
+let q2_plus = (q2_plus_to - q2_plus_from) * 0.2p
+meas tran q1_minus_from find v(q_am) at=10m
+meas tran q1_minus_to   find v(q_am) at=12m
+let q1_minus = (q1_minus_to - q1_minus_from) * 0.2p
+meas tran q2_minus_from find v(q_am) at=12m
+meas tran q2_minus_to   find v(q_am) at=14m
+let q2_minus = (q2_minus_to - q2_minus_from) * 0.2p
 let first_err_1p = abs(q1_plus / 20f - 1) * 100
 let first_err_2p = abs(q2_plus / 20f - 1) * 100
 let first_err_1m = abs(q1_minus / -20f - 1) * 100

@@ -12,6 +12,14 @@ Vddd     vddd     0 pwl(0 0 2u {vddd})
 Vddd_ctl vddd_ctl 0 pwl(0 0 2u {vddd})
 Ece      ce_ref   0 vdda 0 0.5
 Vam      elec_dut elec 0
+
+* charge integrators, V(q_am) = charge / 1 pF and V(q_dda), V(q_ddd) = supply charge / 1 nF
+Fq_am    0 q_am  vam  1
+Cq_am    q_am  0 1p
+Fq_dda   0 q_dda vdda 1
+Cq_dda   q_dda 0 1n
+Fq_ddd   0 q_ddd vddd 1
+Cq_ddd   q_ddd 0 1n
 Edac     dac_src  dac_offset vdda 0 0.5
 Vdac     dac_offset 0 0.5
 
@@ -22,19 +30,27 @@ Vclk     clk_cmd    0 pulse(0 {vddd} 3.8u 1n 1n 49n 100n)
 Vrange   range_cmd  0 pwl(0 0 2u {vddd})
 
 .ic v(xel.dl)=0.2
-.options method=gear reltol=3e-4 trtol=14 klu
-.save v(vdda) v(vddd) i(vdda) i(vddd) i(vam)
+.options method=gear reltol=1e-3 vntol=1e-5 klu
+.save v(vdda) v(vddd) v(q_am) v(q_dda) v(q_ddd)
 .tran 1n 6u uic
 
 .control
 run
-let supply_w = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
-meas tran power avg supply_w from=5u to=6u
-meas tran idda avg i(vdda) from=5u to=6u
-meas tran q_out integ i(vam) from=5u to=6u
-let power_mw = power * 1e3
+* supplies are flat over the window, so power is each supply's charge times its voltage
+meas tran q_dda_from find v(q_dda) at=5u
+meas tran q_dda_to   find v(q_dda) at=6u
+meas tran q_ddd_from find v(q_ddd) at=5u
+meas tran q_ddd_to   find v(q_ddd) at=6u
+meas tran q_out_from find v(q_am) at=5u
+meas tran q_out_to   find v(q_am) at=6u
+meas tran vdda_level avg v(vdda) from=5u to=6u
+meas tran vddd_level avg v(vddd) from=5u to=6u
+let q_dda = (q_dda_to - q_dda_from) * 1n
+let q_ddd = (q_ddd_to - q_ddd_from) * 1n
+let q_out = (q_out_to - q_out_from) * 1p
+let power_mw = -(vdda_level * q_dda + vddd_level * q_ddd) / 1e-6 * 1e3
 let current_ua = q_out / 1e-6 * 1e6
-let vdda_ua = -idda * 1e6
+let vdda_ua = -q_dda / 1e-6 * 1e6
 echo "power_mw = $&power_mw"
 echo "vdda_ua = $&vdda_ua"
 echo "current_ua = $&current_ua"

@@ -41,37 +41,63 @@ Vpd1b  pd1b  0  pulse(0 {run_cd*high} 44n 1n 1n 54n 100n)
 Vpd2   pd2   0  pulse(0 {run_cd*high} 50n 1n 1n 44n 100n)
 Vpd2b  pd2b  0  pulse({high} {high - run_cd*high} 50n 1n 1n 44n 100n)
 
+* charge integrators on the sources that take the arms' charge, V(q_*) = charge / 0.1 pF
+* An integrator node has no DC path of its own, so .ic holds it at zero for the operating point.
+Fq_vref  0 q_vref vvref 1
+Cq_vref  q_vref 0 0.1p
+Fq_vin   0 q_vin  vvin  1
+Cq_vin   q_vin  0 0.1p
+Fq_vo    0 q_vo   vvo   1
+Cq_vo    q_vo   0 0.1p
+.ic v(q_vref)=0 v(q_vin)=0 v(q_vo)=0
+
 * device under test
 Xdut  vin vref n elec vo p1 p1b p2 p2b pc1 pc1b pc2 pc2b pd1 pd1b pd2 pd2b vdda vssa gs_scquad
 
 .control
 * charge drawn from a source over the third period, both switches open at its ends
-tran 0.05n 350n 0 0.1n
-meas tran qa_up integ i(vvref) from=247.5n to=347.5n
-meas tran qb_up integ i(vvo) from=247.5n to=347.5n
+tran 0.05n 350n 0 0.5n
+meas tran qa_up_from find v(q_vref) at=247.5n
+meas tran qa_up_to find v(q_vref) at=347.5n
+let qa_up = (qa_up_to - qa_up_from) * 0.1p
+meas tran qb_up_from find v(q_vo) at=247.5n
+meas tran qb_up_to find v(q_vo) at=347.5n
+let qb_up = (qb_up_to - qb_up_from) * 0.1p
 set qa_up = "$&qa_up"
 set qb_up = "$&qb_up"
 alterparam sign = -1
 reset
-tran 0.05n 350n 0 0.1n
-meas tran qa_down integ i(vvref) from=247.5n to=347.5n
-meas tran qb_down integ i(vvo) from=247.5n to=347.5n
+tran 0.05n 350n 0 0.5n
+meas tran qa_down_from find v(q_vref) at=247.5n
+meas tran qa_down_to find v(q_vref) at=347.5n
+let qa_down = (qa_down_to - qa_down_from) * 0.1p
+meas tran qb_down_from find v(q_vo) at=247.5n
+meas tran qb_down_to find v(q_vo) at=347.5n
+let qb_down = (qb_down_to - qb_down_from) * 0.1p
 set qa_down = "$&qa_down"
 set qb_down = "$&qb_down"
 
 alterparam run_ab = 0
 alterparam run_cd = 1
 reset
-tran 0.05n 350n 0 0.1n
-meas tran qc_down integ i(vvin) from=247.5n to=347.5n
-meas tran qd_down integ i(vvo) from=247.5n to=347.5n
+tran 0.05n 350n 0 0.5n
+meas tran qc_down_from find v(q_vin) at=247.5n
+meas tran qc_down_to find v(q_vin) at=347.5n
+let qc_down = (qc_down_to - qc_down_from) * 0.1p
+meas tran qd_down_from find v(q_vo) at=247.5n
+meas tran qd_down_to find v(q_vo) at=347.5n
+let qd_down = (qd_down_to - qd_down_from) * 0.1p
 set qc_down = "$&qc_down"
 set qd_down = "$&qd_down"
 alterparam sign = 1
 reset
-tran 0.05n 350n 0 0.1n
-meas tran qc_up integ i(vvin) from=247.5n to=347.5n
-meas tran qd_up integ i(vvo) from=247.5n to=347.5n
+tran 0.05n 350n 0 0.5n
+meas tran qc_up_from find v(q_vin) at=247.5n
+meas tran qc_up_to find v(q_vin) at=347.5n
+let qc_up = (qc_up_to - qc_up_from) * 0.1p
+meas tran qd_up_from find v(q_vo) at=247.5n
+meas tran qd_up_to find v(q_vo) at=347.5n
+let qd_up = (qd_up_to - qd_up_from) * 0.1p
 set qc_up = "$&qc_up"
 set qd_up = "$&qd_up"
 

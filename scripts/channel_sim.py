@@ -15,6 +15,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import charge
 from spicedata import MeasurementError, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,22 +47,26 @@ class Range:
     step_periods: int
     measure_periods: int
     options: str
+    full_scale: float = 1e-6
+
+    @property
+    def integrator_farads(self):
+        return charge.farads_for(self.full_scale, 1.0 / self.clock_hz)
 
 
-# The loop leaves one disturbed period after a new input, so the low range settles for two. In the high
-# range a new input settles in four periods, but a 0.6 V step of the electrode's far end still moved the
-# current by 1.6 nA after five, so a point that keeps its input settles for ten.
-# Each setting is the fastest whose figure moved by less than a tenth of its row's limit (design note
-# 21). HIGH keeps reltol 1e-4 and windows of five periods for the output resistance and the model,
-# whose figures follow a current itself. TRIMMED serves the trim and linearity figures, where the
-# looser step control shifts every current alike and the trim or the end-point line takes the shift out.
-# In the high range KLU gives the figures of the default solver to five digits, about 15 % sooner. In
-# the low range it took more than twice as long, so that range keeps the default.
-HIGH = Range("high", 10e6, True, 5, 10, 5, "method=gear reltol=1e-4 klu")
-TRIMMED = Range("trimmed", 10e6, True, 3, 10, 2, "method=gear reltol=3e-4 klu")
-LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-4")
-LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4")
+# The charge of each window comes from the integrator, so every high-range deck runs at reltol 1e-3
+# (design note 35). From power-up the per-period charge is settled to five digits three periods after
+# EN, and one window of two periods serves. After a 0.6 V step of the electrode's far end the charge
+# still moves by 0.02 nA in the eleventh period, so a point that keeps its input settles for ten.
+HIGH = Range("high", 10e6, True, 3, 10, 2, "method=gear reltol=1e-3 vntol=1e-5 klu")
+LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-3 vntol=1e-5", 10e-12)
+LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4", 500e-15)
 CLOCK_LEAD = 2
+
+# A few decks at reltol 1e-3 stop with a time step too small at VREF, where a tighter step control
+# passes. Such a deck runs once more at reltol 1e-4, which reads the same charge to 0.01 %. At 100 Hz
+# reltol 1e-3 stops in the supply ramp and 3e-4 at the first strobe, so that range keeps 1e-4.
+RETRY_RELTOL = "1e-4"
 
 
 def environment():
@@ -192,7 +197,7 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              f"Vddd     vddd     0 pwl(0 0 {RAMP:.9g} {vddd})",
              f"Vddd_ctl vddd_ctl 0 pwl(0 0 {RAMP:.9g} {vddd})",
              "Ece      ce_ref   ce_offset vdda 0 0.5", f"Vce      ce_offset 0 pwl({_pwl(far_end)})",
-             "Vam      elec_dut elec 0",
+             "Vam      elec_dut elec 0", *charge.integrator_cards("vam", "q_am", band.integrator_farads),
              "Edac     dac_src  dac_offset vdda 0 0.5", f"Vdac     dac_offset 0 pwl({_pwl(dac)})",
              f"Vsample  sample_cmd 0 pwl({_pwl(sample)})",
              f"Ven      en_cmd     0 pwl(0 0 {enable:.9g} 0 {enable + edge:.9g} {vddd})",
@@ -200,13 +205,13 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              f"Vrange   range_cmd  0 pwl(0 0 {RAMP:.9g} {vddd if band.range_high else 0})", "",
              *_double_layer_cards(double_layer, offsets[0], elec_ic),
              f".options {band.options}",
-             ".save v(elec) i(vam)",
+             ".save v(elec) v(q_am)",
              # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz
              f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 1e-9):.9g} uic" if band.range_high
              else f".tran {period / 1000:.9g} {stop:.9g} 0 {period / 50:.9g} uic", "", ".control", "run"]
     for index, point in enumerate(points):
         begin, end = point["window"]
-        lines += [f"meas tran q_{index} integ i(vam) from={begin:.9g} to={end:.9g}",
+        lines += [*charge.window_cards(f"q_{index}", "q_am", band.integrator_farads, begin, end),
                   f"meas tran e_{index} avg v(elec) from={begin:.9g} to={end:.9g}",
                   f"let current_{index} = q_{index} / {end - begin:.9g}",
                   f'echo "current_{index} = $&current_{index}"',
@@ -223,8 +228,7 @@ def _start(name, text, folder):
         return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=err, text=True)
 
 
-def _finish(name, process, folder):
-    """Waits for a run; returns its output, or raises SimulationError on any ngspice error."""
+def _collect(name, process, folder):
     folder = Path(folder)
     log, err = folder / f"{name}.log", folder / f"{name}.err"
     code = process.wait()
@@ -232,14 +236,32 @@ def _finish(name, process, folder):
     stderr = err.read_text()
     log.write_text(stdout + stderr)
     err.unlink()
+    return code, stdout, stderr
+
+
+def tighter(text):
+    """The deck with reltol RETRY_RELTOL on its .options line, or None where it has no reltol to tighten."""
+    tight, count = re.subn(r"^(\.options\s.*\breltol=)(\S+)", lambda match: match[1] + RETRY_RELTOL, text, flags=re.M)
+    return tight if count == 1 and tight != text else None
+
+
+def _finish(name, process, folder, text=None):
+    """Waits for a run; returns its output, or raises SimulationError on any ngspice error. A deck that
+    stopped on a time step too small runs once more with a tighter step control."""
+    folder = Path(folder)
+    code, stdout, stderr = _collect(name, process, folder)
+    tight = tighter(text) if text is not None and "Timestep too small" in stdout + stderr else None
+    if tight is not None:
+        (folder / f"{name}.log").rename(folder / f"{name}.first.log")
+        code, stdout, stderr = _collect(name, _start(name, tight, folder), folder)
     if code != 0 or _ERROR.findall(stdout + stderr):
-        raise SimulationError(f"{name}: ngspice failed (exit {code}); see {log}")
+        raise SimulationError(f"{name}: ngspice failed (exit {code}); see {folder / f'{name}.log'}")
     return stdout
 
 
 def run(name, text, folder):
     """Runs one deck in folder; returns its log, or raises SimulationError on any ngspice error."""
-    return _finish(name, _start(name, text, folder), folder)
+    return _finish(name, _start(name, text, folder), folder, text)
 
 
 def run_together(decks, folder, at_once=3):
@@ -247,10 +269,10 @@ def run_together(decks, folder, at_once=3):
     outputs in order. Every run is waited for before the first failure is raised."""
     outputs, failures = [], []
     for first in range(0, len(decks), at_once):
-        started = [(name, _start(name, text, folder)) for name, text in decks[first:first + at_once]]
-        for name, process in started:
+        started = [(name, text, _start(name, text, folder)) for name, text in decks[first:first + at_once]]
+        for name, text, process in started:
             try:
-                outputs.append(_finish(name, process, folder))
+                outputs.append(_finish(name, process, folder, text))
             except SimulationError as error:
                 failures.append(error)
     if failures:

@@ -30,9 +30,9 @@ CLOCK_HZ = 10e6
 # sequence
 # -----------------------------------------------------------------------------------------------------
 # Each sign runs the channel point deck of the trim benches from power-up: SAMPLE for 1 us, EN 0.1 us
-# later, five periods to settle and a window of five. It keeps reltol 1e-4, which moves the transistor
-# gain by 0.5 % against reltol 3e-4, and the double layer starts discharged, as in the model's
-# electrode. The model runs the same sequence in model/sweep_tb.sv.
+# later, three periods to settle and a window of two, the charge taken by the deck's integrator. The
+# double layer starts discharged, as in the model's electrode. The model runs the same sequence in
+# model/sweep_tb.sv.
 BAND = sim.HIGH
 SETTLE_PERIODS = BAND.settle_periods
 WINDOW_PERIODS = BAND.measure_periods

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_sim as sim  # noqa: E402
+import charge  # noqa: E402
 import tian_pm  # noqa: E402
 import trim_bench  # noqa: E402
 from spicedata import MeasurementError, read_values, read_wrdata  # noqa: E402
@@ -129,12 +130,13 @@ def break_gap(time, old_drive, new_drive, boundary, window=1e-6, level=OFF_MARGI
 
 
 def average_power(time, supplies):
-    """Mean power over the run of (volts, current drawn) pairs, the current an array over time."""
+    """Mean power over the run of (volts, charge drawn) pairs, the charge an array over time from the
+    supply's integrator."""
     time = _check_time(time)
     if time[-1] == time[0]:
         raise MeasurementError("run has no length")
-    total = sum(volts * np.asarray(current, dtype=float) for volts, current in supplies)
-    return float(np.sum((total[1:] + total[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+    energy = sum(volts * (float(charge[-1]) - float(charge[0])) for volts, charge in supplies)
+    return energy / (time[-1] - time[0])
 
 
 def overshoot_pct(time, wave, step_time):
@@ -174,7 +176,11 @@ def _mux(name, inputs, selects, line):
 def slots_deck(header, netlist, vdd, vddd, plan):
     lines = ["* readback multiplexer slots", header, f'.include "{netlist}"', *CHANNEL_CELL,
              f"Vdda     vdda     0 {vdd}", f"Vddd     vddd     0 {vddd}",
-             f"Vmux_a   vdda_mux 0 {vdd}", f"Vmux_d   vddd_mux 0 {vddd}"]
+             f"Vmux_a   vdda_mux 0 {vdd}", f"Vmux_d   vddd_mux 0 {vddd}",
+             # supply charge of the multiplexer, V(q_mux_*) = charge / 1 pF, held at zero for the operating point
+             *charge.integrator_cards("vmux_a", "q_mux_a", 1e-12),
+             *charge.integrator_cards("vmux_d", "q_mux_d", 1e-12),
+             ".ic v(q_mux_a)=0 v(q_mux_d)=0"]
     for channel in range(CHANNELS):
         lines += [f"Vin{channel} src{channel} 0 {channel_level(channel, vdd):.9g}",
                   f"Xch{channel} src{channel} rbk{channel} vdda vddd rbk_mux_channel",
@@ -186,7 +192,7 @@ def slots_deck(header, netlist, vdd, vddd, plan):
     stop = plan[-1]["convert"] + 0.5e-6
     vectors = (["v(rbk)"] + [f"v(rbk{channel})" for channel in range(CHANNELS)]
                + [f"v(xmux.sel{channel})" for channel in range(CHANNELS)]
-               + [f"v(xmux.sel_b{channel})" for channel in range(CHANNELS)] + ["i(vmux_a)", "i(vmux_d)"])
+               + [f"v(xmux.sel_b{channel})" for channel in range(CHANNELS)] + ["v(q_mux_a)", "v(q_mux_d)"])
     lines += [_mux("Xmux", [f"rbk{channel}" for channel in range(CHANNELS)],
                    [f"rsel{channel}" for channel in range(CHANNELS)], "rbk"),
               f"Crbk rbk 0 {LOAD}",
@@ -256,7 +262,7 @@ def slot_figures(folder, vdd, vddd, plan):
     gaps = [break_gap(time, drives[(slot["channel"] - 1) % CHANNELS], drives[slot["channel"]], slot["start"])
             for slot in plan]
     # the sources' currents flow into their positive nodes, so the cell draws their negative
-    power = average_power(time, [(vdd, -columns[-2]), (vddd, -columns[-1])])
+    power = average_power(time, [(vdd, -columns[-2] * 1e-12), (vddd, -columns[-1] * 1e-12)])
     return {"settle_mv": settle_error(time, line, outputs, plan) * 1e3,
             "step_min_v": smallest_step(time, line, plan),
             "gap_ns": min(gaps) * 1e9, "power_uw": power * 1e6}

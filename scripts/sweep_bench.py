@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_sim as sim  # noqa: E402
+import charge  # noqa: E402
 import model_bench  # noqa: E402
 import model_sweep  # noqa: E402
 from spicedata import MeasurementError, read_values  # noqa: E402
@@ -120,7 +121,7 @@ def first_periods_deck(setting, volts, band=FIRST, periods=FIRST_PERIODS):
     text = _replace_once(text, r"^Ven\s.*$", f"Ven      en_cmd     0 pwl(0 0 {en:.9g} 0 {en + edge:.9g} {vddd})")
     text = _replace_once(text, r"^Vclk\s.*$", f"Vclk     clk_cmd    0 pulse(0 {vddd} {clock:.9g} {edge} {edge} "
                                                f"{period / 2 - edge:.9g} {period:.9g})")
-    text = _replace_once(text, r"^\.save v\(elec\) i\(vam\)$", ".save v(elec) i(vam) v(en) v(clk) v(xch.pd1)")
+    text = _replace_once(text, r"^\.save v\(elec\) v\(q_am\)$", ".save v(elec) v(q_am) v(en) v(clk) v(xch.pd1)")
 
     lines = [f"meas tran en_rise when v(en)={vddd / 2:.6g} rise=1",
              f"meas tran clk_start when v(clk)={vddd / 2:.6g} rise=1 td={en:.9g}",
@@ -129,7 +130,7 @@ def first_periods_deck(setting, volts, band=FIRST, periods=FIRST_PERIODS):
              "let pd1_start_ns = pd1_start * 1e9"]
     for index in range(1, periods + 1):
         begin = start + (index - 1) * period
-        lines += [f"meas tran q_{index} integ i(vam) from={begin:.9g} to={begin + period:.9g}",
+        lines += [*charge.window_cards(f"q_{index}", "q_am", band.integrator_farads, begin, begin + period),
                   f"let q_{index}_fc = q_{index} * 1e15"]
     names = ["en_rise_ns", "clk_start_ns", "pd1_start_ns"] + [f"q_{index}_fc" for index in range(1, periods + 1)]
     lines += [f'echo "{name} = $&{name}"' for name in names]

@@ -62,9 +62,9 @@ def _steady_charge(volts):
 
 def hr_trim(setting):
     ic = _steady_charge(0.5)
-    (trim_plus, trim_minus), _ = _trim_run(setting, [0.5, -0.5], sim.TRIMMED, split=True, elec_ic=[ic, -ic])
+    (trim_plus, trim_minus), _ = _trim_run(setting, [0.5, -0.5], sim.HIGH, split=True, elec_ic=[ic, -ic])
     gain, offset = trim.two_point_fit(-0.5, trim_minus, 0.5, trim_plus)
-    (current,), _ = _corner_run(setting, [0.5], sim.TRIMMED, elec_ic=ic)
+    (current,), _ = _corner_run(setting, [0.5], sim.HIGH, elec_ic=ic)
     return {"error_pct": trim.trimmed_error_pct(current, 0.5, gain, offset, FULL_SCALE),
             "current_ua": current * 1e6, "trim_gain_us": gain * 1e6, "trim_offset_na": offset * 1e9}
 
@@ -73,7 +73,7 @@ def hr_linearity(setting):
     inputs = [-0.5 + 0.125 * index for index in range(9)]
     # Each point runs from its own power-up with the double layer at its steady value. Strobing a new
     # input into a running loop cost twelve clocked periods a point, and left ELEC drifting.
-    currents, _ = _corner_run(setting, inputs, sim.TRIMMED, split=True, elec_ic=[_steady_charge(volts) for volts in inputs])
+    currents, _ = _corner_run(setting, inputs, sim.HIGH, split=True, elec_ic=[_steady_charge(volts) for volts in inputs])
     return {"nonlin_pct": trim.endpoint_nonlinearity_pct(inputs, currents, FULL_SCALE),
             "current_max_ua": currents[-1] * 1e6, "current_min_ua": currents[0] * 1e6}
 

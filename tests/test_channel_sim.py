@@ -178,3 +178,36 @@ def test_high_range_points_run_alone_with_their_steady_double_layer(monkeypatch)
     trim_bench.hr_trim(setting)
     assert asked[0] == ("trim", [0.5, -0.5], True, [pytest.approx(0.2), pytest.approx(-0.2)])
     assert asked[1][1] == [0.5] and asked[1][3] == pytest.approx(0.2)
+
+
+def test_currents_come_from_the_integrator():
+    for band, farads in ((sim.HIGH, 1e-12), (sim.LOW, 2e-13), (sim.LOW100, 5e-14)):
+        lines = sim.deck("* header", "cells.spice", [0.5, -0.5], band, 3.3, 1.2).splitlines()
+        assert not any("integ" in line for line in lines)
+        assert "Fq_am 0 q_am vam 1" in lines and f"Cq_am q_am 0 {farads:.6g}" in lines
+        window = sim.schedule([0.5, -0.5], band)[0][1]["window"]
+        assert f"meas tran q_1_from find v(q_am) at={window[0]:.12g}" in lines
+        assert f"meas tran q_1_to find v(q_am) at={window[1]:.12g}" in lines
+
+
+def test_time_step_failure_runs_once_more_at_the_tighter_setting(monkeypatch, tmp_path):
+    # the fake ngspice stops at reltol 1e-3 and prints the reltol it ran at otherwise
+    script = ('tol=$(grep "^\\.options" "$2" | sed "s/.*reltol=//; s/ .*//")\n'
+              'if [ "$tol" = "1e-3" ]; then echo "doAnalyses: TRAN:  Timestep too small; time = 2e-06"; exit 1; fi\n'
+              'echo "current_0 = $tol"\necho "elec_0 = 1.5"\n')
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, script) + ":" + __import__("os").environ["PATH"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    currents, _ = sim.measure("trim", [0.5, -0.5], sim.HIGH, "* h", "cells.spice", tmp_path, 3.3, 1.2, split=True)
+    assert currents == [float(sim.RETRY_RELTOL)] * 2
+    assert (tmp_path / "trim_0.first.log").is_file()
+
+
+def test_other_failures_and_a_second_stop_are_not_retried(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    script = 'echo "doAnalyses: TRAN:  Timestep too small; time = 2e-06"\nexit 1\n'
+    monkeypatch.setenv("PATH", _fake_ngspice(tmp_path, script) + ":" + __import__("os").environ["PATH"])
+    with pytest.raises(sim.SimulationError):
+        sim.measure("trim", [0.5], sim.HIGH, "* h", "cells.spice", tmp_path, 3.3, 1.2)
+    assert sim.tighter(".options method=gear reltol=1e-4 klu\n") is None
+    assert sim.tighter(".options method=gear klu\n") is None
+    assert sim.tighter("* t\n.options method=gear reltol=1e-3 klu\n") == "* t\n.options method=gear reltol=1e-4 klu\n"

@@ -108,14 +108,14 @@ def test_parameters_reject_unstable_pole_and_no_bridge():
 # sequence
 # -----------------------------------------------------------------------------------------------------
 
-def test_each_sign_settles_five_periods_and_measures_five():
+def test_each_sign_settles_three_periods_and_measures_two():
     points, period = bench.sim.schedule([bench.STEP], bench.BAND)
     begin, end = points[0]["window"]
     assert period == pytest.approx(100e-9)
-    assert (end - begin) / period == pytest.approx(5)
-    assert begin == pytest.approx(bench.sim.RAMP + bench.sim.EN_DELAY + 5 * period)
-    assert (bench.SETTLE_PERIODS, bench.WINDOW_PERIODS) == (5, 5)
-    assert "klu" in bench.BAND.options and "reltol=1e-4" in bench.BAND.options
+    assert (end - begin) / period == pytest.approx(2)
+    assert begin == pytest.approx(bench.sim.RAMP + bench.sim.EN_DELAY + 3 * period)
+    assert (bench.SETTLE_PERIODS, bench.WINDOW_PERIODS) == (3, 2)
+    assert "klu" in bench.BAND.options and "reltol=1e-3" in bench.BAND.options
 
 
 def test_transistor_run_splits_the_signs_in_order(monkeypatch):

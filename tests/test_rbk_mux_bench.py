@@ -135,8 +135,12 @@ def test_gap_takes_last_opening_and_first_closing():
 # -----------------------------------------------------------------------------------------------------
 
 def test_power_known():
-    current = np.where(TIME < TIME[-1] / 2, 1e-6, 3e-6)
-    assert bench.average_power(TIME, [(3.0, current), (1.0, np.full_like(TIME, 1e-6))]) == pytest.approx(7e-6, rel=1e-3)
+    # 1 uA for the first half and 3 uA for the second from 3 V, 1 uA from 1 V
+    half = TIME[-1] / 2
+    charge_a = np.where(TIME < half, 1e-6 * TIME, 1e-6 * half + 3e-6 * (TIME - half))
+    charge_d = 1e-6 * TIME
+    assert bench.average_power(TIME, [(3.0, charge_a), (1.0, charge_d)]) == pytest.approx(7e-6, rel=1e-6)
+    assert bench.average_power(TIME, [(1.0, charge_a), (3.0, charge_d)]) == pytest.approx(5e-6, rel=1e-6)
 
 
 def test_power_rejects_backward_time():
@@ -194,7 +198,8 @@ def synthetic_slots():
                 on |= (TIME > slot["start"] + 100e-9) & (TIME < slot["start"] + 32e-6 - 100e-9)
         sel.append(np.where(on, VDD, 0.0))
         sel_b.append(np.where(on, 0.0, VDD))
-    supply = [np.full_like(TIME, -1e-6), np.full_like(TIME, -2e-6)]
+    # integrator nodes of the supplies, charge / 1 pF, for 1 uA and 2 uA drawn
+    supply = [-1e-6 * TIME / 1e-12, -2e-6 * TIME / 1e-12]
     return [line, *outputs, *sel, *sel_b, *supply]
 
 

@@ -58,8 +58,10 @@ def test_first_periods_deck_windows_and_sources():
     lines = text.splitlines()
     assert "Ven      en_cmd     0 pwl(0 0 1.725e-06 0 1.726e-06 1.2)" in lines
     assert next(line for line in lines if line.startswith("Vclk")).split()[5] == "6e-07"
-    assert "meas tran q_1 integ i(vam) from=1.8e-06 to=1.9e-06" in lines
-    assert "meas tran q_3 integ i(vam) from=2e-06 to=2.1e-06" in lines
+    assert "meas tran q_1_from find v(q_am) at=1.8e-06" in lines
+    assert "meas tran q_1_to find v(q_am) at=1.9e-06" in lines
+    assert "meas tran q_3_from find v(q_am) at=2e-06" in lines
+    assert "meas tran q_3_to find v(q_am) at=2.1e-06" in lines
     assert names[-3:] == ["q_1_fc", "q_2_fc", "q_3_fc"]
     # the double layer starts where a -1 uA current holds it
     assert "v(xel.dl)=-0.2" in text
