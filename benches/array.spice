@@ -223,5 +223,6 @@ echo "err_pct = $&err_pct"
 echo "effect_pct = $&effect_pct"
 echo "power_mw = $&power_mw"
 echo "power_one_mw = $&power_one_mw"
+rusage time
 .endc
 .end

@@ -39,5 +39,6 @@ let i_hamp_quarter_ua = i(vhamp) * 1e6
 echo "i_inbuf_quarter_ua = $&i_inbuf_quarter_ua"
 echo "i_hamp_quarter_ua = $&i_hamp_quarter_ua"
 echo "dev_pct = $&dev_pct"
+rusage time
 .endc
 .end

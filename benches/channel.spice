@@ -209,5 +209,6 @@ echo "cd_lag_minus_ns = $&cd_lag_minus_ns"
 echo "clk_period_ns = $&clk_period_ns"
 echo "en_rises = $&en_rises"
 echo "en_before_strobe = $&en_before_strobe"
+rusage time
 .endc
 .end

@@ -94,5 +94,6 @@ echo "q2_plus_fc = $&q2_plus_fc"
 echo "q1_minus_fc = $&q1_minus_fc"
 echo "q2_minus_fc = $&q2_minus_fc"
 echo "first_err_pct = $&first_err"
+rusage time
 .endc
 .end

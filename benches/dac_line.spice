@@ -147,5 +147,6 @@ foreach k 0 1 2 3 4 5 6 7
 end
 echo "prev_uv = $&prev_uv"
 echo "strobe_uv = $&strobe_uv"
+rusage time
 .endc
 .end

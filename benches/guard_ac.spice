@@ -58,6 +58,7 @@ meas tran after  find v(guard) at=2u
 meas tran peak   max  v(guard) from=100n to=2u
 let overshoot = (peak - after) / (after - before) * 100
 echo "overshoot_pct = $&overshoot"
+rusage time
 .endc
 
 .end

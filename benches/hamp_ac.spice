@@ -178,5 +178,6 @@ foreach case $cases
   wrdata tian_{$case}.txt ac1.v1_{$case} ac1.i1_{$case} v2_{$case} i2_{$case}
 end
 
+rusage time
 .endc
 .end

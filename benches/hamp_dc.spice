@@ -57,5 +57,6 @@ let gain_floor = v(out_fl) / (v(inp_fl) - v(inn_fl))
 let a0_floor_db = db(gain_floor[0])
 print a0_floor_db
 meas ac ugf_hz when vdb(out_ac)=0 fall=1
+rusage time
 .endc
 .end

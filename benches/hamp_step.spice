@@ -85,5 +85,6 @@ foreach case $cases
   echo "overshoot_{$case}_pct = $&overshoot"
 end
 echo "overshoot_pct = $&overshoot_max"
+rusage time
 .endc
 .end

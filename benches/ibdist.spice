@@ -76,5 +76,6 @@ dc vhold 0.6 1.2 0.01
 let ihold = i(vhold)
 let compliance_pct = (vecmax(ihold) - vecmin(ihold)) / 5u * 100
 echo "compliance_pct = $&compliance_pct"
+rusage time
 .endc
 .end

@@ -37,5 +37,6 @@ let idle = 260f / worst
 let leak_n_fa = worst * 1e15
 echo "leak_n_fa = $&leak_n_fa"
 echo "idle_s = $&idle"
+rusage time
 .endc
 .end

@@ -107,5 +107,6 @@ echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "edge_ns = $&edge_ns"
 echo "overlap_v = $&overlap"
+rusage time
 .endc
 .end

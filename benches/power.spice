@@ -54,5 +54,6 @@ let vdda_ua = -q_dda / 1e-6 * 1e6
 echo "power_mw = $&power_mw"
 echo "vdda_ua = $&vdda_ua"
 echo "current_ua = $&current_ua"
+rusage time
 .endc
 .end

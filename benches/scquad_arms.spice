@@ -114,6 +114,7 @@ echo c_arm_b_ff = $&c_arm_b_ff
 echo c_arm_c_ff = $&c_arm_c_ff
 echo c_arm_d_ff = $&c_arm_d_ff
 echo epsilon_pct = $&epsilon_pct
+rusage time
 .endc
 
 .end

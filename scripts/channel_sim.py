@@ -10,6 +10,7 @@ controller does, and measured in hold, integrated over whole clock periods.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -86,8 +87,9 @@ def corner_setting():
 
 
 def print_figures(label, compute):
-    """Prints the figures that compute() returns as 'name = value' and returns 0. On any failure it
-    prints nothing to stdout, says why on stderr and returns 1."""
+    """Prints the figures that compute() returns as 'name = value', then the CPU time of every ngspice
+    run as cpu_s, and returns 0. On any failure it prints nothing to stdout, says why on stderr and
+    returns 1."""
     try:
         figures = compute()
     except (SimulationError, MeasurementError, OSError, ValueError) as error:
@@ -95,6 +97,8 @@ def print_figures(label, compute):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
     return 0
 
 
