@@ -997,3 +997,130 @@ The aligned clock edges of note 33 made the array transient cheaper (1017 s agai
 remaining cost lies in benches whose step control notes 21 and 30 already set at the fastest setting that
 holds their rows, and in the 20 samples of the locked ``hr_rout`` row. Two cores within 100 minutes need
 about 50 CPU-minutes less.
+
+35. Charge taken with ``meas integ`` followed the step control
+--------------------------------------------------------------
+
+Every current of the channel was read with ``meas tran ... integ i(vam)``, the trapezoid of the
+ammeter's current at the solver's time points. At the switch edges that current is a train of spikes,
+and the gear solver's samples of it do not add up, by the trapezoid rule, to the charge that the solver
+moved. The sum therefore followed the step control: on an hr_trim corner deck at tt it read 1.00705,
+1.01174, 1.01307 and 1.01479 uA at reltol 1e-3, 3e-4, 1e-4 and 3e-5, while the charge read 1.01851 to
+1.01862 uA at all four. The studies of notes 21, 30, 33 and 34 had judged the measurement, not the
+circuit. On a switched 1 pF capacitor of plain elements (``tests/cases/charge/switched_cap.spice``)
+``meas integ`` reads 4.64 pC over five periods where 5 pC moved.
+
+Every deck now takes its charge from an ideal integrator on the ammeter, a current-controlled current
+source into a capacitor on a node of its own (``scripts/charge.py``, and the same two cards in the plain
+decks). The capacitor is scaled so that a full-scale period moves the node by 0.1 V (1 pF at 10 MHz,
+0.2 pF at 500 Hz, 50 fF at 100 Hz), and each window reads the node at its two ends. The power benches
+take each supply's charge the same way, and ``scquad_arms`` the charge of each arm. Test
+``tests/test_charge.py`` runs the switched capacitor at reltol 1e-3 and finds 5 pC within 0.05 %, and
+a deck without the integrator fails.
+
+With the integrator, each setting was judged again against the tightest one tried. The reference runs
+used reltol 1e-4 with the former windows (five periods to settle, five measured) and ran in a copy of
+the tree beside the candidate, through ``signoff sim`` at one corner. CPU time is the user time of the
+whole ``signoff sim`` and was taken with eight to twelve runs sharing the eight cores, so it compares
+the two settings of a row better than it gives absolute costs. A setting is kept where its row's figure
+moved by less than a tenth of the row's limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 31 14 18 10
+
+   * - Bench (row)
+     - Corner
+     - Reference, candidate
+     - CPU time
+     - Figure, reference and candidate
+     - Tenth of limit
+   * - hr_trim (hr_error)
+     - ss_cold
+     - reltol 1e-4 with 5 and 5 periods; reltol 1e-3, ``vntol=1e-5``, 3 and 2
+     - 785 s, 274 s
+     - 0.0351 %, 0.0288 %
+     - 0.2 %, taken
+   * - hr_linearity (hr_nonlin)
+     - tt
+     - the same
+     - 1188 s, 420 s
+     - 0.0907 %, 0.0913 %
+     - 0.05 %, taken
+   * - hr_rout (hr_rout), 20 samples
+     - tt
+     - the same, with ten periods after the far end's step and a window of five; candidate ten and two
+     - 4723 s, 2078 s
+     - 143.09 MOhm, 142.75 MOhm (sample 19 both)
+     - 2 MOhm, taken
+   * - model (model_agreement)
+     - ss_cold
+     - the same
+     - 328 s, 150 s
+     - 0.128 %, 0.130 %
+     - 0.3 %, taken
+   * - lr_trim (lr_error)
+     - ss_cold
+     - reltol 1e-4; reltol 1e-3, ``vntol=1e-5``
+     - 524 s, 270 s
+     - 0.017 %, 0.053 %
+     - 1 %, taken
+   * - lr100_trim (fa500)
+     - tt
+     - reltol 1e-4; reltol 1e-3
+     - 879 s, stopped
+     - 509.9 fA half difference; a time step too small at VREF 0.12 us into the ramp, and at 10 ms with
+       3e-4
+     - not taken
+   * - power (power)
+     - tt
+     - reltol 1e-4; reltol 1e-3, ``vntol=1e-5``
+     - 237 s, 122 s
+     - 2.653 mW, 2.658 mW
+     - 0.33 mW, taken
+   * - array (array_effect, array_function_tt)
+     - tt
+     - reltol 1e-4; reltol 1e-3, ``vntol=1e-5``
+     - 2172 s, 1207 s
+     - -0.0326 %, -0.0306 %; 1.824 %, 1.819 %
+     - 0.01 %, 0.5 %, taken
+   * - channel (function, en rows)
+     - tt, ss_cold, ff_hot
+     - reltol 3e-4; reltol 1e-3, ``vntol=1e-5``
+     - 893 s (three corners)
+     - tt only: 1.772 % at 1e-4; ss_cold and ff_hot stopped with a time step too small at VREF
+     - not taken
+   * - channel_lr (en_first_lr)
+     - tt, ss_cold, ff_hot
+     - reltol 1e-4; reltol 1e-3, ``vntol=1e-5``
+     - 124 s (ss_cold), 76 s
+     - 12.24 % at 1e-4; tt and ff_hot stopped in the supply ramp
+     - not taken
+   * - scquad_arms (scquad_epsilon, model_agreement)
+     - all three
+     - 0.05 ns maximum step; 0.1 ns and 0.5 ns
+     - 111 s; 225 s and 20 s
+     - arms 203.71, 222.53 and 184.87 fF at all three steps, one arm 203.72 fF at 0.5 ns
+     - 0.125 %, 0.5 ns taken
+
+The per-period charges of an hr_rout deck with nominal devices at tt (reltol 1e-3 and 1e-4 read the
+same to 0.07 nA) set the windows. From power-up the charge is settled to five digits three periods after
+EN, so every high-range point settles for three periods and measures two. After the far end's 0.6 V
+step the current moved by 0.2 nA in the ninth period and by 0.02 nA in the twelfth, so a point that
+keeps its input still settles for ten. ``hr_trim``, ``hr_linearity``, ``hr_rout``, ``model`` and the
+records share this one setting, which replaces the two of note 21.
+
+Two of the twenty hr_rout samples at reltol 1e-3 stopped with a time step too small at VREF. Neither
+``itl4=50`` nor the default sparse solver helped, while ``vntol=1e-5``, ``trtol=5``, ``abstol=1e-11``
+or reltol 7e-4 each ran them, and ``vntol=1e-5`` moved the nominal deck's currents by under 0.002 %.
+The high and 500 Hz ranges take ``vntol=1e-5``, and a point deck that still stops on a time step too
+small runs once more at reltol 1e-4 (``scripts/channel_sim.py``). At 100 Hz reltol 1e-3 stopped in the
+supply ramp, so that range keeps 1e-4. The plain decks cannot run again, so ``channel`` keeps reltol
+3e-4 and ``channel_lr`` 1e-4, each of which ran at all three corners with the integrator. A maximum step
+of 10 ns before CLK starts cut that part of a point deck to a third, but the whole deck at that step
+moved the current by 0.03 % and stopped in the supply ramp in another deck, so the 1 ns step stays.
+
+Arm C of the planted fault ``quad_on_hold`` drains HOLD in every period. It is now aimed at row
+``function_tt``, which runs bench ``channel`` once, in place of ``model_agreement``, which reruns the
+model bench at every corner. The slip still moves the model's figure: with the patch applied to a copy,
+``model`` at tt read a transistor gain 36 % low and model_agreement 59.6 %.

@@ -280,3 +280,43 @@ VO's shift from leakage with CLK running (10 to 53 mV, the same before and after
 synchronizer, which clears from EN alone. Not checked by the review: the V3 windows at the ff corners,
 the 100 Hz range, a 500 Hz restart after a stopped clock, charge injection differences between the line
 pairs, mismatch and the extracted layout.
+
+5. Findings of the review of the landed array
+---------------------------------------------
+
+The netlists of the array, its benches and the sign-off's settings were read, and decks of the
+sign-off run were rerun alone on one core with an integrator beside each ammeter. The table lists the
+findings that concern every charge and the sign-off's size, with the fix that was built and the runs
+that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Every charge was taken with ``meas tran ... integ``, the trapezoid of the current at the solver's
+       time points. On an hr_trim corner deck at tt it read 1.00705, 1.01174, 1.01307 and 1.01479 uA at
+       reltol 1e-3, 3e-4, 1e-4 and 3e-5, while an integrator on the ammeter read 1.01851 to 1.01862 uA. An
+       hr_rout sample read 0.13 nA of current difference where the charge gave 1.62 nA, so the untrimmed
+       figures read 0.5 to 1.7 % low and the step-control studies judged the measurement.
+     - Serious
+     - Every charge of a switched circuit comes from an integrator in the deck (a current-controlled
+       source into a capacitor on a node of its own, read at the window's ends). Every setting was judged
+       again against the row's limit (design note 35).
+     - Test ``test_charge.py`` (a switched capacitor of plain elements within 0.05 % at reltol 1e-3, a
+       deck without the integrator fails). Every row in ``.ci/run``, and the comparison table of design
+       note 35
+   * - L2
+     - The sign-off used 244 CPU-minutes, and ``.ci/run`` pinned to two cores took 126 minutes, past the
+       120 minutes at which CI is stopped.
+     - Serious
+     - The high and 500 Hz ranges run at reltol 1e-3 with shorter windows, ``scquad_arms`` at a 0.5 ns
+       step, and the planted fault ``quad_on_hold`` reruns the channel bench at tt in place of the model
+       bench at every corner (design notes 35 and 36).
+     - Time and CPU time of ``.ci/run`` on a clean clone, on eight cores and pinned to two, in
+       ``README.md`` and design note 36
