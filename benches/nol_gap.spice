@@ -37,8 +37,10 @@ Cpd1b pd1b 0 15f
 Cpd2  pd2  0 15f
 Cpd2b pd2b 0 15f
 
-.options method=gear reltol=1e-4 klu
-.tran 10p 6.0u 0 0.5n uic
+* reltol 1e-3 and a 2 ns step cap move every figure by under 0.03 ns or 4 mV at tt, under a tenth of
+* each limit, in half the time of reltol 1e-4 and 0.5 ns (design note 36)
+.options method=gear reltol=1e-3 klu
+.tran 10p 6.0u 0 2n uic
 .control
 run
 meas tran supply find v(vdda) at=1u
