@@ -167,7 +167,9 @@ Cq_ddd_one q_ddd_one 0 1n
 .options method=gear reltol=1e-3 vntol=1e-5 klu
 .save v(q_am0) v(q_am1) v(q_am2) v(q_am3) v(q_am4) v(q_am5) v(q_am6) v(q_am7) v(q_am_one)
 + v(vdda) v(vddd) v(q_dda_arr) v(q_ddd_arr) v(q_dda_one) v(q_ddd_one)
-.tran 1n 4.4u 0 1n uic
+* a 2 ns step cap reads array_effect -0.0312 % against -0.0306 % at 1 ns, and the gain and power within
+* 0.005 % and 1 uW, under a tenth of each limit, in 11 % less time (design note 36)
+.tran 1n 4.4u 0 2n uic
 
 .control
 * The .ic cards make ngspice take trtol 1 as for XSPICE devices; 7 is the channel benches' step control.

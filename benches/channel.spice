@@ -38,7 +38,9 @@ Actl     [d_master d_rst_n d_request] [d_clk d_range d_sample d_en] ctl
 Actl_out [d_clk d_range d_sample d_en] [clk_cmd range_cmd sample_cmd en_cmd] ctl_out
 .model ctl_out dac_bridge(out_low=0 out_high={vddd} out_undef=0)
 
-.options method=gear reltol=3e-4 klu
+* reltol 6e-4 reads every figure within 0.002 % or 1 mV of 3e-4 at all three corners in 11 % less time;
+* 1e-3 stops with a time step too small at VREF (design note 36)
+.options method=gear reltol=6e-4 klu
 .save v(elec) v(vref) i(vam) v(q_am) v(vdda) v(xch.vo) v(xch.hold) v(sample) v(en) v(clk) v(xch.pd1)
 .tran 1n 14u uic
 

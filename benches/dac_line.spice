@@ -6,7 +6,9 @@
 * loads every hold, then two frames that alternate VREF + 0.5 V and VREF - 0.5 V from slot to slot
 * (opposite signs), then one frame at +0.5 V and one at -0.5 V. Each channel thus holds each sign once
 * after a line step and once after a line that stayed put.
-.options method=gear reltol=1e-4 klu
+* reltol 3e-4 moves each figure by at most 2 uV against 1e-4 at all three corners, under a tenth of
+* either limit, in 17 % less time; 1e-3 moved prev_uv by 5 uV, a full tenth (design note 36)
+.options method=gear reltol=3e-4 klu
 
 * supplies ramp from zero, then reset is released; the controller runs from a 5 MHz master clock
 Vdda     vdda     0 pwl(0 0 0.5u {vdd})

@@ -7,8 +7,10 @@
 
 * Newton fails on the 100 GOhm node N and on the floating top plates of the gap state, and the
 * transient fallback leaves N with a wrong charge. A 1 MOhm divider behind 1e15 H fixes the DC point and
-* vanishes above 1 mHz, and rshunt gives every floating node a 1 TOhm path.
-.options rshunt=1e12
+* vanishes above 1 mHz, and rshunt gives every floating node a 1 TOhm path. Newton from the initial
+* guess never converges here, so noopiter goes straight to gmin stepping, which gives the same point
+* (every phase margin equal to 0.01 deg at tt and 0 C) in 18 % less time (design note 36).
+.options rshunt=1e12 noopiter
 
 
 * supplies

@@ -4,8 +4,8 @@
 * ---------------------------------------------------------------------------------------------------
 .include benches/howland_case.spice
 
-* operating point as in hamp_ac
-.options rshunt=1e12
+* operating point as in hamp_ac, straight to gmin stepping
+.options rshunt=1e12 noopiter
 
 * supplies
 Vdda       vdda          0  {vdd}

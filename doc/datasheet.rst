@@ -163,9 +163,9 @@ charge. The table gives the figures.
      - Value
      - Source
    * - Charge into ELEC per volt of HOLD step, EN low
-     - 205.9 fF/V at tt (185.4 at ff_hot to 226.3 at ss_cold)
-     - Extracted core, bench ``channel`` (``strobe_minus_ff``, the strobe of VREF - 0.5 V with EN low),
-       CI run of c0eec92
+     - 206.0 fF/V at tt (185.7 at ff_hot to 226.3 at ss_cold)
+     - Extracted core, bench ``channel`` (``strobe_minus_ff``, the strobe of VREF - 0.5 V with EN low,
+       from the integrator), CI run of XCOMMIT
    * - Charge out of ELEC at the first CLK periods after a power-up with CLK stopped (tt, 3.3 V)
      - 0.33 pC
      - Schematic, review case V2 of ``doc/design_review.rst``
@@ -195,7 +195,7 @@ and temperature. A double layer faster than the 1.7 us to EN forgets its start, 
 need none. The error after trim is that of each current mapped through the two-point trim taken from
 the +-0.5 V currents with the 100 pF cell in the same run, so it reads 0 for that cell. The row hr_error
 covers the 100 pF cell itself, trimmed at 3.3 V and 27 C. The table gives the figures on the extracted
-core (``doc/records/electrode.csv``, runs of commit ec0ba51), with the worse sign's error after trim.
+core (``doc/records/electrode.csv``, runs of commit XCOMMIT), with the worse sign's error after trim.
 
 .. list-table::
    :header-rows: 1
@@ -209,47 +209,47 @@ core (``doc/records/electrode.csv``, runs of commit ec0ba51), with the worse sig
      - I(-0.5 V) ss_cold (uA)
      - Error after trim ss_cold (%)
    * - 1 nF
-     - 1.01337
-     - -1.01263
+     - 1.01836
+     - -1.01787
      - -0.02
-     - 1.10529
-     - -1.10502
+     - 1.11192
+     - -1.11108
      - -0.02
    * - 100 pF
-     - 1.01351
-     - -1.01287
+     - 1.01857
+     - -1.01807
      - 0
-     - 1.10548
-     - -1.10523
+     - 1.11214
+     - -1.11127
      - 0
    * - 10 pF
-     - 1.01952
-     - -1.01285
-     - +0.59
-     - 1.11220
-     - -1.10440
-     - +0.61
+     - 1.02337
+     - -1.01791
+     - +0.47
+     - 1.11778
+     - -1.11051
+     - +0.51
    * - 1 pF
-     - 1.07419
-     - -0.93960
-     - -7.2
-     - 1.20187
-     - -1.01124
-     - +8.7
+     - 1.08085
+     - -0.91529
+     - -10.1
+     - 1.14807
+     - -1.00185
+     - -9.8
    * - None
-     - 1.24381
-     - -0.88114
-     - +22.7
-     - 1.38679
-     - -0.93751
-     - +25.4
+     - 0.73793
+     - -0.88022
+     - -27.6
+     - 0.42303
+     - -1.02454
+     - -62.0
 
 The high range keeps its 2 % after trim down to a 10 pF double layer, the least recorded, and misses it
 at 1 pF. No load between 1 and 10 pF was run. Two effects grow as the double layer shrinks. Within each
 CLK period the switched plates of arms C and D move ELEC, and the quad, which samples ELEC at the ends of
 its phases, no longer balances. Over microseconds the 5 pF shield capacitance couples the rise of GUARD
 after power-up into ELEC, and with little capacitance behind 1 kOhm ELEC then rings with the lag of
-gs_guard, about 20 CLK periods a cycle. Below 10 pF the measured periods (the sixth to the tenth after
+gs_guard, about 20 CLK periods a cycle. Below 10 pF the measured periods (the fourth and fifth after
 EN, as in the trim benches) fall in that ringing, which both currents share as an offset. An electrode
 of less than 10 pF is therefore outside the datasheet. A resistive test load needs at least 10 pF across
 it, and its resistance must keep ELEC within VREF +-0.3 V, so at most 300 kOhm at 1 uA.
@@ -1047,7 +1047,7 @@ as one charge packet each CLK period, spread over the period, which settles towa
 the loop's per-period pole. With EN low no switched charge flows, but every step of VIN moves
 C_bridge * dV into ELEC. HOLD tracks DAC while SAMPLE is high and then keeps the value with its pedestal
 and its droop. GUARD and RBK follow ELEC with their offsets. The table lists the parameters with the
-values that bench ``model`` took from the block runs at tt in the CI runs of 0728f5d and c0eec92.
+values that bench ``model`` took from the block runs at tt in the CI run of 1632d62.
 
 .. list-table::
    :header-rows: 1
@@ -1057,16 +1057,16 @@ values that bench ``model`` took from the block runs at tt in the CI runs of 072
      - Value at tt
      - Meaning and the block run that gives it
    * - C_ARM
-     - 203.0 fF
+     - 203.7 fF
      - Switched capacitance of arm C with its wiring, as ``scquad_arms`` measures it on the extracted quad
    * - C_BRIDGE
      - 202.5 fF
      - Bridge of arm C, from the same run
    * - C_RATIO
-     - -0.13 fF
-     - (Cb Cc - Ca Cd) / Cb, so that 1/Rout = f * C_RATIO. The arms match within the 0.06 % spread of
-       ``scquad_arms``, so this term is noise of that bench, and the model's Rout (-770 MOhm at 10 MHz)
-       is no figure of the channel, whose output resistance is row hr_rout
+     - 0.001 fF
+     - (Cb Cc - Ca Cd) / Cb, so that 1/Rout = f * C_RATIO. The arms of the nominal quad match within
+       0.003 % in ``scquad_arms``, so this term is the resolution of that bench, and the model's Rout
+       (100 GOhm at 10 MHz) is no figure of the channel, whose output resistance is row hr_rout
    * - POLE
      - 0.0033
      - Largest pole of the one-period map of the loop, as ``loop_dt`` computes it
@@ -1083,7 +1083,7 @@ values that bench ``model`` took from the block runs at tt in the CI runs of 072
 Bench ``model`` of ``signoff/gs_channel.toml`` takes every parameter from block runs at its corner, never
 from the channel run that it is compared with, writes them to ``model_params.json`` in its run folder,
 and prints them. It then runs the transistor channel at +0.5 V and at -0.5 V, each from its own
-power-up with one strobe, EN, five periods to settle and a window of five (the point decks of the trim benches),
+power-up with one strobe, EN, three periods to settle and a window of two (the point decks of the trim benches),
 and the model in Icarus with the same sequence (``model/sweep_tb.sv``). It prints the
 difference of the untrimmed high-range transfer gain (row ``model_agreement``, at most 3 %, section 6).
 The controller's sequence runs with the model in ``ctrl_tb`` and with the transistors in bench

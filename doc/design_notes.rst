@@ -1120,7 +1120,8 @@ supply ramp, so that range keeps 1e-4. The plain decks cannot run again, so ``ch
 of 10 ns before CLK starts cut that part of a point deck to a third, but the whole deck at that step
 moved the current by 0.03 % and stopped in the supply ramp in another deck, so the 1 ns step stays.
 
-Arm C of the planted fault ``quad_on_hold`` drains HOLD in every period. It is now aimed at row
+Arm C of the planted fault ``quad_on_hold`` drains HOLD in every period. It was aimed at row
 ``function_tt``, which runs bench ``channel`` once, in place of ``model_agreement``, which reruns the
 model bench at every corner. The slip still moves the model's figure: with the patch applied to a copy,
-``model`` at tt read a transistor gain 36 % low and model_agreement 59.6 %.
+``model`` at tt read a transistor gain 36 % low and model_agreement 59.6 %. Note 36 aims it at
+``model_agreement`` again, now that the model bench is the shorter of the two.

@@ -316,7 +316,8 @@ that cover it.
        120 minutes at which CI is stopped.
      - Serious
      - The high and 500 Hz ranges run at reltol 1e-3 with shorter windows, ``scquad_arms`` at a 0.5 ns
-       step, and the planted fault ``quad_on_hold`` reruns the channel bench at tt in place of the model
-       bench at every corner (design notes 35 and 36).
+       step, ``nol_gap`` at reltol 1e-3 with a 2 ns step cap, and the planted fault ``quad_on_hold`` is
+       caught by the model bench, whose three corners now cost less than one channel run (design notes
+       35 and 36).
      - Time and CPU time of ``.ci/run`` on a clean clone, on eight cores and pinned to two, in
        ``README.md`` and design note 36

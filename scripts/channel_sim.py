@@ -210,8 +210,11 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              *_double_layer_cards(double_layer, offsets[0], elec_ic),
              f".options {band.options}",
              ".save v(elec) v(q_am)",
-             # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz
-             f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 1e-9):.9g} uic" if band.range_high
+             # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz. A
+             # step cap of 2 ns (a fiftieth of a period at 10 MHz) reads the charge as 1 ns does, within a
+             # tenth of every high-range limit, in 13 to 17 % less time; 4 ns moved hr_rout by 2.5 MOhm
+             # (design note 36).
+             f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 2e-9):.9g} uic" if band.range_high
              else f".tran {period / 1000:.9g} {stop:.9g} 0 {period / 50:.9g} uic", "", ".control", "run"]
     for index, point in enumerate(points):
         begin, end = point["window"]
