@@ -214,8 +214,11 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              # step cap of 2 ns (a fiftieth of a period at 10 MHz) reads the charge as 1 ns does, within a
              # tenth of every high-range limit, in 13 to 17 % less time; 4 ns moved hr_rout by 2.5 MOhm
              # (design note 36).
-             f".tran {min(period / 100, 1e-9):.9g} {stop:.9g} 0 {min(period / 50, 2e-9):.9g} uic" if band.range_high
-             else f".tran {period / 1000:.9g} {stop:.9g} 0 {period / 50:.9g} uic", "", ".control", "run"]
+             # The run goes on for a fiftieth of a period after the last window, since a find at the
+             # stop time itself fails where the last step lands a rounding error short of it.
+             f".tran {min(period / 100, 1e-9):.9g} {stop + period / 50:.9g} 0 {min(period / 50, 2e-9):.9g} uic"
+             if band.range_high
+             else f".tran {period / 1000:.9g} {stop + period / 50:.9g} 0 {period / 50:.9g} uic", "", ".control", "run"]
     for index, point in enumerate(points):
         begin, end = point["window"]
         lines += [*charge.window_cards(f"q_{index}", "q_am", band.integrator_farads, begin, end),

@@ -190,6 +190,17 @@ def test_currents_come_from_the_integrator():
         assert f"meas tran q_1_to find v(q_am) at={window[1]:.12g}" in lines
 
 
+def test_run_goes_on_past_the_last_window():
+    # A find at the stop time fails where the last step falls short of it by a rounding error.
+    for band in (sim.HIGH, sim.LOW):
+        points, period = sim.schedule([0.5, -0.5], band)
+        tran = [line for line in sim.deck("* header", "cells.spice", [0.5, -0.5], band, 3.3, 1.2).splitlines()
+                if line.startswith(".tran")]
+        assert len(tran) == 1
+        stop = float(tran[0].split()[2])
+        assert stop == pytest.approx(points[-1]["window"][1] + period / 50, rel=1e-9)
+
+
 def test_time_step_failure_runs_once_more_at_the_tighter_setting(monkeypatch, tmp_path):
     # the fake ngspice stops at reltol 1e-3 and prints the reltol it ran at otherwise
     script = ('tol=$(grep "^\\.options" "$2" | sed "s/.*reltol=//; s/ .*//")\n'
