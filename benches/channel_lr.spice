@@ -30,8 +30,9 @@ Ven      en_cmd     0 pwl(0 0 2.01m 0 2.01001m {vddd} 8.05m {vddd} 8.05001m 0 8.
 Vclk     clk_cmd    0 pulse(0 {vddd} 0 1n 1n 0.999999m 2m)
 Vrange   range_cmd  0 0
 
-* step control of the low-range trim decks (design note 21)
-.options method=gear reltol=1e-4
+* reltol 3e-4 with vntol 1e-5 reads every figure within 0.05 % or 1 mV of 1e-4 at all three corners
+* in 42 % less time; 1e-3 stops in the supply ramp (design note 36)
+.options method=gear reltol=3e-4 vntol=1e-5
 .save v(elec) v(q_am) v(vdda) v(xch.vo) v(xch.hold)
 .tran 2u 14m 0 40u uic
 

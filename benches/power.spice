@@ -30,9 +30,11 @@ Vclk     clk_cmd    0 pulse(0 {vddd} 3.8u 1n 1n 49n 100n)
 Vrange   range_cmd  0 pwl(0 0 2u {vddd})
 
 .ic v(xel.dl)=0.2
+* A 2 ns step cap reads the power as 1 ns does (2.6577 against 2.6579 mW) in 16 % less time (design
+* note 36).
 .options method=gear reltol=1e-3 vntol=1e-5 klu
 .save v(vdda) v(vddd) v(q_am) v(q_dda) v(q_ddd)
-.tran 1n 6u uic
+.tran 1n 6u 0 2n uic
 
 .control
 run

@@ -61,12 +61,14 @@ class Range:
 # still moves by 0.02 nA in the eleventh period, so a point that keeps its input settles for ten.
 HIGH = Range("high", 10e6, True, 3, 10, 2, "method=gear reltol=1e-3 vntol=1e-5 klu")
 LOW = Range("low", 500.0, False, 2, 2, 1, "method=gear reltol=1e-3 vntol=1e-5", 10e-12)
-LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-4", 500e-15)
+LOW100 = Range("low100", 100.0, False, 2, 2, 1, "method=gear reltol=1e-3 vntol=1e-5", 500e-15)
 CLOCK_LEAD = 2
 
 # A few decks at reltol 1e-3 stop with a time step too small at VREF, where a tighter step control
 # passes. Such a deck runs once more at reltol 1e-4, which reads the same charge to 0.01 %. At 100 Hz
-# reltol 1e-3 stops in the supply ramp and 3e-4 at the first strobe, so that range keeps 1e-4.
+# one of the two trim decks stops at 1e-3 (in the supply ramp), at 5e-4 (at the first strobe) and with
+# trtol 5, and the pair with that retry reads the half difference 0.22 % above a pair at 1e-4 in a fifth
+# less time (design note 36).
 RETRY_RELTOL = "1e-4"
 
 
