@@ -165,7 +165,7 @@ charge. The table gives the figures.
    * - Charge into ELEC per volt of HOLD step, EN low
      - 206.0 fF/V at tt (185.7 at ff_hot to 226.3 at ss_cold)
      - Extracted core, bench ``channel`` (``strobe_minus_ff``, the strobe of VREF - 0.5 V with EN low,
-       from the integrator), CI run of XCOMMIT
+       from the integrator), CI run of 8c1f0aa
    * - Charge out of ELEC at the first CLK periods after a power-up with CLK stopped (tt, 3.3 V)
      - 0.33 pC
      - Schematic, review case V2 of ``doc/design_review.rst``
@@ -195,7 +195,7 @@ and temperature. A double layer faster than the 1.7 us to EN forgets its start, 
 need none. The error after trim is that of each current mapped through the two-point trim taken from
 the +-0.5 V currents with the 100 pF cell in the same run, so it reads 0 for that cell. The row hr_error
 covers the 100 pF cell itself, trimmed at 3.3 V and 27 C. The table gives the figures on the extracted
-core (``doc/records/electrode.csv``, runs of commit XCOMMIT), with the worse sign's error after trim.
+core (``doc/records/electrode.csv``, runs of commit 87c6285), with the worse sign's error after trim.
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ besides fillers (126 flip-flops) in 14,385 um2 of a 190 um square die. The figur
 
 The table gives every row of the specification's limits file and of the project's own, with its limit
 and its worst figure at each corner, over the temperatures and mismatch samples that the row runs there.
-It is written by ``scripts/results_table.py`` from the CI run of commit f3effcd named in ``README.md``
+It is written by ``scripts/results_table.py`` from the CI run of commit 8c1f0aa named in ``README.md``
 (``.ci/run`` on a clean clone on eight cores, every configuration at SIGNOFF PASS). The array
 transient's rows (``signoff/gs_array8.toml``) come last. "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout and the other blocks from
@@ -475,29 +475,29 @@ their schematics. A dash marks a corner at which the row does not run.
      - ``lr_trim.error_pct``
      - <= 10 %
      - 0
-     - 0.2977
-     - 0.09451
+     - 0.05304
+     - 0.005192
      - extracted core
    * - hr_rout
      - ``hr_rout.rout_mohm``
      - >= 20 MOhm
-     - 105.8
+     - 142.7
      - -
      - -
      - extracted core
    * - hr_nonlin
      - ``hr_linearity.nonlin_pct``
      - <= 0.5 %
-     - 0.1093
-     - 0.09152
-     - 0.08844
+     - 0.0929
+     - 0.1498
+     - 0.03115
      - extracted core
    * - hr_error
      - ``hr_trim.error_pct``
      - <= 2 %
-     - 0.08499
-     - 0.1494
-     - 0.1142
+     - 0.01473
+     - 0.02697
+     - 0.02456
      - extracted core
    * - hold_droop
      - ``hold.droop_mv``
@@ -516,30 +516,30 @@ their schematics. A dash marks a corner at which the row does not run.
    * - power
      - ``power.power_mw``
      - <= 3.3 mW
-     - 2.655
+     - 2.658
      - -
      - -
      - extracted core
    * - function_tt
      - ``channel.gain_err_pct``
      - -5 to 5 %
-     - 0.9263
+     - 1.769
      - -
      - -
      - extracted core
    * - function
      - ``channel.gain_err_pct``
      - -15 to 15 %
-     - 0.9263
-     - 10.09
-     - -8.421
+     - 1.769
+     - 11.09
+     - -7.589
      - extracted core
    * - model_agreement
      - ``model.gain_err_pct``
      - <= 3 %
-     - 0.3921
-     - 0.4366
-     - 0.0837
+     - 0.09444
+     - 0.1347
+     - 0.05901
      - model against extracted core
    * - loop_pole_hi
      - ``loop_dt.pole_hi``
@@ -636,22 +636,22 @@ their schematics. A dash marks a corner at which the row does not run.
      - ``dac_line.prev_uv``
      - <= 50 uV
      - 2
-     - 3.4
-     - 1
+     - 3
+     - 3
      - schematic
    * - dac_line_strobe
      - ``dac_line.strobe_uv``
      - <= 20 uV
-     - 1
      - 0
+     - 1
      - 1
      - schematic
    * - rbk_mux_settle
      - ``rbk_mux.settle_mv``
      - <= 0.1 mV
-     - 5.1e-06
+     - 5e-06
      - 1.6e-06
-     - 0.0003084
+     - 0.0003085
      - schematic
    * - rbk_mux_error
      - ``rbk_mux.error_mv``
@@ -691,8 +691,8 @@ their schematics. A dash marks a corner at which the row does not run.
    * - rbk_mux_power
      - ``rbk_mux.power_uw``
      - <= 20 uW
-     - 0.01168
-     - 0.009967
+     - 0.01169
+     - 0.009971
      - 0.01499
      - schematic
    * - ibdist
@@ -754,9 +754,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first
      - ``channel.first_err_pct``
      - <= 5 %
-     - 0.1836
-     - 0.1466
-     - 0.1962
+     - 0.2524
+     - 0.2595
+     - 0.223
      - extracted core
    * - en_park_low_lr
      - ``channel_lr.vo_pre_min_v``
@@ -775,9 +775,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first_lr
      - ``channel_lr.first_err_pct``
      - <= 20 %
-     - 1.388
-     - 10.77
-     - 8.759
+     - 2.614
+     - 12.26
+     - 8.332
      - extracted core
    * - step_inbuf
      - ``inbuf_ac.overshoot_pct``
@@ -845,21 +845,21 @@ their schematics. A dash marks a corner at which the row does not run.
    * - array_function_tt
      - ``array.err_pct``
      - -5 to 5 %
-     - 1.172
+     - 1.815
      - -
      - -
      - extracted core
    * - array_effect
      - ``array.effect_pct``
      - -0.1 to 0.1 %
-     - -0.0748
+     - -0.03118
      - -
      - -
      - extracted core
    * - array_power
      - ``array.power_mw``
      - <= 26.4 mW
-     - 21.26
+     - 21.29
      - -
      - -
      - extracted core
@@ -995,7 +995,7 @@ The curves below are drawn by ``scripts/plot_curves.py`` from the records in ``d
      - ``transfer`` of ``signoff/sweeps/sweeps.toml``, nine points, untrimmed
      - Extracted core
    * - Transfer over 101 points and current against CLK from 1 to 10 MHz at +-0.5 V
-     - ``scripts/model_sweep.py`` with the tt parameters that bench ``model`` printed in the CI run of 5d15c2e
+     - ``scripts/model_sweep.py`` with the tt parameters that bench ``model`` printed in the CI run of 87c6285
      - Model
    * - Output current against V(ELEC) over VREF +-0.3 V, +0.5 V at 10 MHz, tt
      - ``rout_elec`` of ``signoff/sweeps/sweeps.toml``, seven points
@@ -1014,14 +1014,15 @@ The curves below are drawn by ``scripts/plot_curves.py`` from the records in ``d
      - Extracted core
 
 The model's current is proportional to f(CLK) within 0.1 %, because its only clock terms are G and the
-packet length. The output resistance between neighbouring points of the V(ELEC) curve lies between 125
-and 911 MOhm, and the current rises slightly as ELEC moves above VREF. The droop stays below 0.08 mV at
+packet length. Between neighbouring points of the V(ELEC) curve the current moves by at most 0.12 nA. The
+output resistance is positive from VREF - 0.1 V upwards, 834 MOhm to 3.3 GOhm, and below that the
+current rises slightly with ELEC, a negative resistance of at least 1.4 GOhm. The droop stays below 0.08 mV at
 every temperature, against the 1 mV limit.
 
-The first period after EN carries 0.13 % less charge than a settled period at +0.5 V and 0.5 % less at
+The first period after EN carries 0.14 % less charge than a settled period at +0.5 V and 0.5 % less at
 -0.5 V, and from the second period on every period lies within 0.03 % of it. The model has no
-first-period error. Its untrimmed gain error lies between +1.72 % and +1.83 % and its I0 between -1.80
-and -2.44 nA over 0 to 70 C and 3.0 to 3.6 V, following the arm capacitance and the input buffer's
+first-period error. Its untrimmed gain error lies between +1.85 % and +1.88 % and its I0 between -1.80
+and -2.43 nA over 0 to 70 C and 3.0 to 3.6 V, following the arm capacitance and the input buffer's
 offset. The first-period record was taken with the commands of the PWL decks (EN a quarter period after
 a CLK rise), not under gs_ctrl.
 
@@ -1047,7 +1048,7 @@ as one charge packet each CLK period, spread over the period, which settles towa
 the loop's per-period pole. With EN low no switched charge flows, but every step of VIN moves
 C_bridge * dV into ELEC. HOLD tracks DAC while SAMPLE is high and then keeps the value with its pedestal
 and its droop. GUARD and RBK follow ELEC with their offsets. The table lists the parameters with the
-values that bench ``model`` took from the block runs at tt in the CI run of 1632d62.
+values that bench ``model`` took from the block runs at tt in the CI run of 87c6285.
 
 .. list-table::
    :header-rows: 1
@@ -1151,7 +1152,7 @@ scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_ch
 ``signoff/gs_array8.toml`` simulates their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
-the CI run of c0eec92 named in ``README.md``.
+the CI run of 8c1f0aa named in ``README.md``.
 
 .. list-table::
    :header-rows: 1
@@ -1295,12 +1296,14 @@ settles to within 0.1 mV of it about 3 us into the slot, long before CONVERT.
 ~~~~~~~~~~~~~~~~~~~~
 
 The table gives the array's rows with their worst figure at each corner. The figures at tt and every
-figure of the short benches come from the CI run of commit f3effcd named in ``README.md``. The array
+figure of the short benches come from the CI run of commit 8c1f0aa named in ``README.md``. The array
 transient at ss_cold and ff_hot comes from ``make array_corners`` on commit c0eec92
 (``doc/records/array.csv``), marked "record". The record was made before the VDDA decoupling of design
-note 33 and has not been rerun with it. There ``array_function_tt`` is no limit, since the
-channel's row ``function`` holds the untrimmed gain of the outer corners to 15 %. "Extracted core" means
-that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
+note 33 and with its currents taken by ``meas tran ... integ``, not from the integrator on each ammeter
+(design note 35), and has not been rerun since. It waits for the repair of the array bench. There
+``array_function_tt`` is no limit, since the channel's row ``function`` holds the untrimmed gain of the
+outer corners to 15 %. "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from
+their extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -1314,39 +1317,39 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - Source
    * - ``array_function_tt``
      - -5 to 5 %
-     - 1.172
+     - 1.815
      - 10.33 (record)
      - -8.162 (record)
      - extracted core
    * - ``array_effect``
      - -0.1 to 0.1 %
-     - -0.0748
+     - -0.03118
      - -0.1513 (record)
      - -0.1667 (record)
      - extracted core
    * - ``array_power``
      - <= 26.4 mW
-     - 21.26
+     - 21.29
      - 17.73 (record)
      - 25.17 (record)
      - extracted core
    * - ``dac_line_prev``
      - <= 50 uV
      - 2
-     - 3.4
-     - 1
+     - 3
+     - 3
      - schematic
    * - ``dac_line_strobe``
      - <= 20 uV
-     - 1
      - 0
+     - 1
      - 1
      - schematic
    * - ``rbk_mux_settle``
      - <= 0.1 mV
-     - 5.1e-06
+     - 5e-06
      - 1.6e-06
-     - 0.0003084
+     - 0.0003085
      - schematic
    * - ``rbk_mux_error``
      - <= 1 mV
@@ -1380,8 +1383,8 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - schematic
    * - ``rbk_mux_power``
      - <= 20 uW
-     - 0.01168
-     - 0.009967
+     - 0.01169
+     - 0.009971
      - 0.01499
      - schematic
    * - ``ibdist``
@@ -1444,13 +1447,15 @@ following, and in nothing else.
      - 1 kOhm with 5 pF and one hold switch
 
 gs_ibdist needs about 2 us after the supplies to charge the gates of its outputs, and the bench strobes
-only after that (design note 29). The effect reads -0.075 % at tt in that CI run, and -0.077 % at
-``reltol=1e-4`` in a hand run of the same deck on the extracted core. Of the -0.100 % without the
-decoupling, the supply wiring took 0.065 % and VREF's 100 Ohm 0.010 %, while
-gs_ibdist and the DAC line's load took less than 0.002 % each (design note 33). The bounce of VDDA at
-the eight channels' clock edges, not its DC drop, moves the currents, so the chip's own decoupling of
-VDDA at the array adds to the 25 pF a channel. The lone channel's CLK passes a buffer of its own as an
-array channel's does, so that both switch at the same instants. Otherwise the step control alone moved
-the difference by up to 0.035 %. A current error common to the eight channels is trimmed like that of
-one channel. The coupling of one channel's DAC value into another's HOLD is the subject of bench
-``dac_line`` and is not part of the array effect.
+only after that (design note 29). Each current is the charge of an integrator on the channel's ammeter
+over the window. The effect reads -0.031 % at tt in that CI run, and -0.033 % at ``reltol=1e-4`` with a
+1 ns step cap in a run of the same deck on the extracted core (design note 35). With the charge still taken
+by ``meas tran ... integ``, the effect read -0.100 % without the decoupling, of which the supply wiring
+took 0.065 % and VREF's 100 Ohm 0.010 %, while gs_ibdist and the DAC line's load took less than 0.002 %
+each (design note 33). The bounce of VDDA at the eight channels' clock edges, not its DC drop, moves the
+currents, so the chip's own decoupling of VDDA at the array adds to the 25 pF a channel. The lone
+channel's CLK passes a buffer of its own as an array channel's does, so that both switch at the same
+instants. Otherwise the step control alone moved the difference, as ``meas`` took it, by up to 0.035 %. A
+current error common to the eight channels is trimmed like that of one channel. The coupling of one
+channel's DAC value into another's HOLD is the subject of bench ``dac_line`` and is not part of the array
+effect.

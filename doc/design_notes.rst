@@ -1125,3 +1125,515 @@ Arm C of the planted fault ``quad_on_hold`` drains HOLD in every period. It was 
 model bench at every corner. The slip still moves the model's figure: with the patch applied to a copy,
 ``model`` at tt read a transistor gain 36 % low and model_agreement 59.6 %. Note 36 aims it at
 ``model_agreement`` again, now that the model bench is the shorter of the two.
+
+36. Sign-off size with the charge from the integrator
+-----------------------------------------------------
+
+With the settings of note 35 (commit e9ed2b8) ``.ci/run`` alone on the eight cores counted 169.4
+CPU-minutes, against the 160 that the sign-off may use. Each setting below was tried at one or three
+corners through ``signoff sim`` in a copy of the tree, with the reference and the candidate started
+together, and a setting was kept where its row's figure moved by less than a tenth of the row's limit
+against the tightest setting tried. CPU time is the user time of ``signoff sim`` or ngspice's analysis
+time, taken with three to fourteen runs sharing the eight cores, so it compares the two settings of a
+row better than it gives absolute costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 31 14 18 10
+
+   * - Bench (row)
+     - Corner
+     - Reference, candidate
+     - CPU time
+     - Figure, reference and candidate
+     - Tenth of limit
+   * - planted fault ``quad_on_hold``
+     - all three
+     - rerun of ``channel`` (row ``function_tt``); rerun of ``model`` (row ``model_agreement``)
+     - 422 s (tt); 262 s (three corners)
+     - caught by both; model_agreement 59.6 % with the patch
+     - model_agreement taken
+   * - nol_gap (nol rows)
+     - tt
+     - reltol 1e-4, 0.5 ns step cap; reltol 1e-3, 2 ns cap (each alone: 77.7 s, 127.8 s)
+     - 139.0 s, 66.4 s
+     - gap_min 3.575, 3.547 ns; gap_max 3.658, 3.662 ns; edge 0.267, 0.294 ns; overlap 0.111, 0.107 V
+     - 0.2, 0.5, 0.1 ns, 0.03 V, taken
+   * - dac_line (dac_line_prev, dac_line_strobe)
+     - tt
+     - reltol 1e-4; reltol 1e-3
+     - 114.3 s, 75.4 s
+     - prev 2, 7 uV
+     - 5 and 2 uV, not taken
+   * - dac_line (dac_line_prev, dac_line_strobe)
+     - all three
+     - reltol 1e-4; reltol 3e-4
+     - 194.6 s, 162.2 s (tt)
+     - prev 2/3.4/1, 2/3/3 uV; strobe 1/0/1, 0/1/1 uV
+     - 5 and 2 uV, taken
+   * - hamp_ac (pm_hamp)
+     - tt, 0 C
+     - Newton from the initial guess, then gmin stepping; ``noopiter`` (gmin stepping at once); KLU
+     - 92.7 s, 75.5 s; KLU over 150 s
+     - all 20 phase margins equal to 0.01 deg
+     - 6 deg, ``noopiter`` taken
+   * - hamp_step (hamp_step)
+     - tt
+     - the same; ``noopiter``
+     - 43.7 s, 39.5 s
+     - every overshoot equal
+     - 1 %, taken
+   * - channel (function, en rows)
+     - all three
+     - reltol 3e-4; reltol 6e-4
+     - 558.8 s, 499.1 s (tt)
+     - function 1.771/11.094/-7.587, 1.769/11.092/-7.589 %; en_first 0.251/0.260/0.221, 0.252/0.260/0.223 %
+     - 0.5 and 1.5 %, 0.5 %, taken
+   * - channel
+     - ss_cold
+     - reltol 1e-3, ``vntol=1e-5``, ``abstol=1e-11``
+     - stopped
+     - a time step too small at VREF at 6.96 us
+     - not taken
+   * - channel
+     - all three
+     - 1 ns step cap; 2 ns
+     - 321 s (tt, 2 ns)
+     - en_first 0.252, 0.253 % at tt; ff_hot stopped with a time step too small at VREF at 9.66 us
+     - not taken
+   * - channel_lr (en_first_lr, en park rows)
+     - all three
+     - reltol 1e-4; reltol 3e-4, ``vntol=1e-5``
+     - 67.8/68.0/62.9 s, 38.7/38.8/36.7 s
+     - en_first_lr 2.568/12.242/8.297, 2.614/12.259/8.332 %; park levels within 0.5 mV
+     - 2 %, 0.04 V, taken
+   * - power (power)
+     - tt
+     - 1 ns step cap; 2 ns
+     - 84.4 s, 70.6 s
+     - 2.6579, 2.6577 mW
+     - 0.33 mW, taken
+   * - lr_trim (lr_error)
+     - all three
+     - reltol 1e-3, ``vntol=1e-5``; reltol 3e-4
+     - 243/288/324 s, 195/387/430 s
+     - 0/0.053/0.005 %, 0/0.039/0.0005 %; still 4 of 10 decks ran again at 1e-4
+     - 1 %, not taken
+   * - lr_trim (lr_error)
+     - all three
+     - the same; with KLU
+     - 193/224/242 s; over 540 s for one deck
+     - not finished
+     - not taken
+   * - lr_trim (lr_error)
+     - all three
+     - the same; with ``trtol=5``
+     - 193/224/242 s, 189/162/358 s
+     - 0/0.053/0.005 %, 0/0.042/- %; 2, 0 and 4 decks ran again at 1e-4 against 2, 1 and 1
+     - 1 %, not taken
+   * - lr100_trim (fa500)
+     - tt
+     - reltol 1e-4; reltol 1e-3, ``vntol=1e-5``, a deck that stops runs again at 1e-4
+     - 508.9 s, 402.3 s
+     - 0 % both; half difference 509.94, 511.06 fA
+     - 1 %, taken
+   * - lr100_trim (fa500)
+     - tt
+     - the same; reltol 5e-4 and ``vntol=1e-5``, or 1e-3 with ``trtol=5``, or with KLU
+     - 467 s (``trtol=5``)
+     - one deck stopped at the first strobe (5e-4) or in the ramp (``trtol=5``) and ran again; KLU
+       passed the ramp but ran over 540 s
+     - not taken
+   * - hr_rout (hr_rout), samples 19 and 1
+     - tt
+     - 1 ns step cap; 2 ns; 4 ns
+     - 77.6/84.4 s, 64.1/70.4 s, 59.7/66.7 s
+     - 142.63/371.3, 142.66/374.7, 140.18/353.7 MOhm
+     - 2 MOhm, 2 ns taken
+   * - hr_rout (hr_rout), 20 samples
+     - tt
+     - 1 ns step cap; 2 ns
+     - -
+     - 142.748 MOhm both (sample 19)
+     - 2 MOhm, taken
+   * - hr_linearity (hr_nonlin)
+     - tt, ss_cold
+     - 1 ns step cap; 2 ns
+     - 351.2 s, 303.8 s (tt)
+     - 0.0913/0.1525, 0.0929/0.1498 %
+     - 0.05 %, taken
+   * - hr_trim (hr_error)
+     - ss_cold, ff_hot
+     - 1 ns step cap; 2 ns
+     - -
+     - 0.0288/0.0290, 0.0270/0.0246 %
+     - 0.2 %, taken
+   * - model (model_agreement)
+     - ss_cold
+     - 1 ns step cap; 2 ns
+     - -
+     - 0.1302, 0.1347 %
+     - 0.3 %, taken
+   * - array (array_effect, array_function_tt, array_power)
+     - tt
+     - 1 ns step cap; 2 ns
+     - 932.6 s, 828.1 s
+     - -0.0306, -0.0312 %; 1.819, 1.815 %; 21.2913, 21.2906 mW
+     - 0.01 %, 0.5 %, 2.6 mW, taken
+
+``hr_rout`` computes each sample's resistance from the two currents as ngspice prints them, to six
+digits, so a current of 1 uA moves in steps of 0.01 nA, 0.24 % of the 4.2 nA that the far end's step
+moves at sample 19 and up to a third of it at the samples above 1 GOhm. The figures of the samples
+above 1 GOhm therefore move between settings while the row, the least sample, does not. One of the 20
+samples at the 2 ns cap stopped with a time step too small and ran again at reltol 1e-4.
+
+The retry at reltol 1e-4 of the point decks found one more fault: a deck that measures up to its stop
+time failed its last ``find`` where the last step landed a rounding error short of that time. Every
+point deck now runs a fiftieth of a period past its last window (test
+``test_run_goes_on_past_the_last_window``).
+
+Every figure that moved against the CI run of f3effcd, whose charges ``meas tran ... integ`` took,
+is listed below. The sign-off rows give tt / ss_cold / ff_hot from the CI run of 8c1f0aa, the records
+the datasheet's figures from ``make sweeps`` and ``make electrode`` of 87c6285 and d87480f. The other 40
+rows read the same to four digits. ``hr_rout``, the untrimmed gains and the model's arm charge moved
+most, because ``meas`` had read the current low by 0.5 to 1.7 % and the difference of two currents
+further (design note 35).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row or record figure
+     - Before
+     - After
+   * - lr_error (%)
+     - 0 / 0.2977 / 0.09451
+     - 0 / 0.05304 / 0.005192
+   * - hr_rout (MOhm)
+     - 105.8
+     - 142.7
+   * - hr_nonlin (%)
+     - 0.1093 / 0.09152 / 0.08844
+     - 0.0929 / 0.1498 / 0.03115
+   * - hr_error (%)
+     - 0.08499 / 0.1494 / 0.1142
+     - 0.01473 / 0.02697 / 0.02456
+   * - power (mW)
+     - 2.655
+     - 2.658
+   * - function_tt, function (%)
+     - 0.9263 / 10.09 / -8.421
+     - 1.769 / 11.09 / -7.589
+   * - model_agreement (%)
+     - 0.3921 / 0.4366 / 0.0837
+     - 0.09444 / 0.1347 / 0.05901
+   * - dac_line_prev (uV)
+     - 2 / 3.4 / 1
+     - 2 / 3 / 3
+   * - dac_line_strobe (uV)
+     - 1 / 0 / 1
+     - 0 / 1 / 1
+   * - rbk_mux_settle (mV)
+     - 5.1e-06 / 1.6e-06 / 0.0003084
+     - 5e-06 / 1.6e-06 / 0.0003085
+   * - rbk_mux_power (uW)
+     - 0.01168 / 0.009967 / 0.01499
+     - 0.01169 / 0.009971 / 0.01499
+   * - en_first (%)
+     - 0.1836 / 0.1466 / 0.1962
+     - 0.2524 / 0.2595 / 0.223
+   * - en_first_lr (%)
+     - 1.388 / 10.77 / 8.759
+     - 2.614 / 12.26 / 8.332
+   * - array_function_tt (%)
+     - 1.172
+     - 1.815
+   * - array_effect (%)
+     - -0.0748
+     - -0.03118
+   * - array_power (mW)
+     - 21.26
+     - 21.29
+   * - Charge into ELEC per volt of HOLD step, EN low (fF/V, datasheet 4.5)
+     - 205.9 / 226.3 / 185.4
+     - 206.0 / 226.3 / 185.7
+   * - Error after trim, 10 pF double layer, tt and ss_cold (%, 4.6)
+     - +0.59, +0.61
+     - +0.47, +0.51
+   * - The same, 1 pF (%)
+     - -7.2, +8.7
+     - -10.1, -9.8
+   * - The same, no double layer (%)
+     - +22.7, +25.4
+     - -27.6, -62.0
+   * - Output resistance between neighbouring points of V(ELEC), tt (section 7)
+     - 125 to 911 MOhm
+     - 834 MOhm to 3.3 GOhm from VREF - 0.1 V up, at least 1.4 GOhm negative below
+   * - First period after EN against a settled one, +0.5 V (section 7)
+     - 0.13 % less
+     - 0.14 % less
+   * - Model's untrimmed gain error over 0 to 70 C and 3.0 to 3.6 V (section 7)
+     - +1.72 to +1.83 %
+     - +1.85 to +1.88 %
+   * - Model's I0 over the same (section 7)
+     - -1.80 to -2.44 nA
+     - -1.80 to -2.43 nA
+   * - C_ARM, C_RATIO of the model at tt (section 8)
+     - 203.0 fF, -0.13 fF
+     - 203.7 fF, 0.001 fF
+   * - Model's Rout at 10 MHz (section 8)
+     - -770 MOhm
+     - 100 GOhm
+
+CPU time of each bench and fault rerun at each corner, in CPU-minutes, from the run folders of the
+eight-core run of 8c1f0aa alone on the machine (``cpu_s`` of a command bench, ngspice's analysis time of a
+plain deck; a corner's figure sums its temperatures and samples). The controller's benches run
+Icarus, Yosys and OpenROAD, which print no CPU time, and are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 11 11 11 11
+
+   * - Configuration
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Sum
+   * - gs_channel
+     - ``channel``
+     - 7.87
+     - 7.81
+     - 7.71
+     - 23.38
+   * - gs_channel
+     - ``hr_rout``
+     - 23.18
+     - -
+     - -
+     - 23.18
+   * - gs_array8
+     - ``array``
+     - 17.02
+     - -
+     - -
+     - 17.02
+   * - gs_channel
+     - ``hr_linearity``
+     - 4.48
+     - 4.53
+     - 4.37
+     - 13.38
+   * - gs_channel
+     - ``lr_trim``
+     - 3.79
+     - 4.47
+     - 4.81
+     - 13.06
+   * - gs_channel
+     - ``hamp_ac``
+     - 3.03
+     - 3.53
+     - 2.96
+     - 9.52
+   * - gs_channel
+     - ``hr_trim``
+     - 2.99
+     - 3.04
+     - 2.89
+     - 8.93
+   * - gs_channel
+     - ``lr100_trim``
+     - 8.46
+     - -
+     - -
+     - 8.46
+   * - gs_channel
+     - ``dac_line``
+     - 2.55
+     - 2.47
+     - 2.75
+     - 7.78
+   * - gs_nol
+     - ``nol_gap``
+     - 2.86
+     - 2.38
+     - 2.14
+     - 7.38
+   * - gs_channel
+     - ``model``
+     - 1.11
+     - 1.08
+     - 1.13
+     - 3.33
+   * - gs_channel
+     - ``rbk_mux``
+     - 1.03
+     - 1.16
+     - 1.13
+     - 3.32
+   * - gs_channel
+     - fault ``quad_on_hold`` (``model``)
+     - 1.07
+     - 1.06
+     - 0.99
+     - 3.12
+   * - gs_channel
+     - ``channel_lr``
+     - 0.88
+     - 0.91
+     - 0.83
+     - 2.62
+   * - gs_channel
+     - ``hamp_step``
+     - 0.69
+     - 0.59
+     - 0.59
+     - 1.86
+   * - gs_channel
+     - ``power``
+     - 1.69
+     - -
+     - -
+     - 1.69
+   * - gs_channel
+     - ``rbk_ac``
+     - 0.23
+     - 0.26
+     - 0.26
+     - 0.75
+   * - gs_channel
+     - ``noise``
+     - 0.19
+     - 0.20
+     - 0.18
+     - 0.57
+   * - gs_channel
+     - ``ibdist``
+     - 0.33
+     - 0.03
+     - 0.04
+     - 0.40
+   * - gs_channel
+     - ``inbuf_ac``
+     - 0.14
+     - 0.08
+     - 0.11
+     - 0.34
+   * - gs_channel
+     - ``hold``
+     - 0.14
+     - 0.12
+     - 0.07
+     - 0.32
+   * - gs_hamp
+     - ``hamp_dc``
+     - 0.12
+     - 0.12
+     - 0.07
+     - 0.32
+   * - gs_channel
+     - ``loop_dt``
+     - 0.09
+     - 0.08
+     - 0.10
+     - 0.28
+   * - gs_channel
+     - fault ``bridge_b_one_unit`` (``loop_dt``)
+     - 0.10
+     - 0.09
+     - 0.08
+     - 0.28
+   * - gs_channel
+     - ``guard_ac``
+     - 0.05
+     - 0.05
+     - 0.06
+     - 0.16
+   * - gs_scquad
+     - ``scquad_arms``
+     - 0.13
+     - 0.00
+     - 0.01
+     - 0.14
+   * - gs_channel
+     - fault ``ibdist_short_finger`` (``ibdist``)
+     - 0.01
+     - 0.02
+     - 0.02
+     - 0.05
+   * - gs_channel
+     - ``rbk_trim``
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.04
+   * - gs_scquad
+     - fault ``scquad_long_top_route`` (``scquad_arms``)
+     - 0.01
+     - 0.01
+     - 0.00
+     - 0.02
+   * - gs_channel
+     - ``n_leak``
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.01
+   * - gs_channel
+     - ``bias_dc``
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - all
+     - sum
+     - -
+     - -
+     - -
+     - 151.7
+
+The benches sum to 151.7 CPU-minutes, 5 % above the 144.6 that ``/usr/bin/time`` counted around the
+whole run; the difference was not traced.
+
+The attempts to bring the sign-off within 160 CPU-minutes, each ``/usr/bin/time`` around ``.ci/run``
+on a clean clone with HOME empty, alone on the eight cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 18 18
+
+   * - Commit
+     - Change
+     - CPU-minutes
+     - Time
+   * - e9ed2b8
+     - charge from the integrator, settings of note 35
+     - 169.4
+     - -
+   * - 1632d62
+     - ``quad_on_hold`` on the model bench, ``nol_gap`` at reltol 1e-3 with a 2 ns step cap
+     - 169.9
+     - 1415 s
+   * - 87c6285
+     - 2 ns step cap of the high range and the array, ``channel`` at 6e-4, ``dac_line`` at 3e-4,
+       ``noopiter``
+     - 167.2
+     - 1349 s
+   * - 8c1f0aa
+     - 100 Hz range at 1e-3 with the retry, ``channel_lr`` at 3e-4, ``power`` at a 2 ns step cap
+     - 144.6
+     - 1173 s
+
+The settings of 8c1f0aa saved about 5 CPU-minutes in the bench times (``lr100_trim`` 691 to 508 s,
+``channel_lr`` 263 to 157 s, ``power`` 126 to 101 s). The rest of the drop from 167.2 is the machine's:
+the benches whose settings did not change took 7 to 16 % less CPU time than in the run of 87c6285
+(``channel`` 1593 against 1403 s, ``hr_rout`` 1510 against 1391 s, the array 1164 against 1021 s), and
+``hamp_ac`` 11 % more. The count therefore varies by about a tenth between runs of the same work.
+
+Pinned to two cores with ``taskset -c 0,1``, ``.ci/run`` of 8c1f0aa on a clean clone with HOME empty
+exited 0 in 3817 s (63.6 minutes) and counted 126.0 CPU-minutes, with every configuration at SIGNOFF
+PASS and the same ``values.csv`` as the eight-core run. The sign-off thus stays within 160 CPU-minutes
+in both counts, within 90 minutes on two cores and within 25 minutes on eight, and ``ci_time`` leaves
+``signoff/pending``. The eight-core count keeps a margin of about a tenth, no more than the spread
+between runs, so a slower run of the same work may count close to 160 CPU-minutes.

@@ -193,8 +193,9 @@ another configuration.
        currents of ``hr_linearity`` at tt moved by at most 0.05 nA). A step of the electrode's far end
        keeps ten, because five left 1.6 nA. The trim decks ramp the supplies in 0.5 us where they took
        2 us. The drawn blocks' configurations run beside the channel's, on three cores each.
-     - Time of ``.ci/run`` on a clean clone, recorded in ``README.md``: 62 minutes, over the 30-minute aim,
-       and listed in ``signoff/pending`` as ``ci_time``
+     - Time of ``.ci/run`` on a clean clone, recorded in ``README.md``: 62 minutes then, over the 30-minute
+       aim. Since finding L2 it takes 19.5 minutes on eight cores and 63.6 minutes pinned to two (design
+       note 36)
    * - D4
      - ``benches/hamp_ac.spice`` pasted one 30-line case twelve times.
      - Minor
@@ -307,17 +308,19 @@ that cover it.
      - Serious
      - Every charge of a switched circuit comes from an integrator in the deck (a current-controlled
        source into a capacitor on a node of its own, read at the window's ends). Every setting was judged
-       again against the row's limit (design note 35).
+       again against the row's limit (design notes 35 and 36).
      - Test ``test_charge.py`` (a switched capacitor of plain elements within 0.05 % at reltol 1e-3, a
-       deck without the integrator fails). Every row in ``.ci/run``, and the comparison table of design
-       note 35
+       deck without the integrator fails). Every row in ``.ci/run``, and the comparison tables of design
+       notes 35 and 36
    * - L2
      - The sign-off used 244 CPU-minutes, and ``.ci/run`` pinned to two cores took 126 minutes, past the
        120 minutes at which CI is stopped.
      - Serious
-     - The high and 500 Hz ranges run at reltol 1e-3 with shorter windows, ``scquad_arms`` at a 0.5 ns
-       step, ``nol_gap`` at reltol 1e-3 with a 2 ns step cap, and the planted fault ``quad_on_hold`` is
-       caught by the model bench, whose three corners now cost less than one channel run (design notes
-       35 and 36).
-     - Time and CPU time of ``.ci/run`` on a clean clone, on eight cores and pinned to two, in
-       ``README.md`` and design note 36
+     - The point decks of all three ranges run at reltol 1e-3 with shorter windows, and a deck that
+       stops runs again at 1e-4. The high range, ``power`` and the array cap the step at 2 ns.
+       ``channel`` runs at 6e-4, ``channel_lr`` and ``dac_line`` at 3e-4, ``scquad_arms`` at a 0.5 ns
+       step and ``nol_gap`` at reltol 1e-3 with a 2 ns step cap. ``hamp_ac`` and ``hamp_step`` go to
+       gmin stepping at once, and the planted fault ``quad_on_hold`` is caught by the model bench, whose
+       three corners now cost less than one channel run (design notes 35 and 36).
+     - Time and CPU time of ``.ci/run`` of 8c1f0aa on a clean clone, 1173 s and 144.6 CPU-minutes on
+       eight cores, 3817 s and 126.0 CPU-minutes pinned to two, in ``README.md`` and design note 36

@@ -50,15 +50,15 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 the array transient (`signoff/gs_array8.toml`) last, with the worst figure at each corner (tt: 3.3 V,
 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the temperatures and mismatch samples that a
 row runs at that corner. The table is written by `scripts/results_table.py` from the `values.csv` files of
-`.ci/run` on a clean clone of commit f3effcd (HOME empty, `../shared` beside it) alone on the eight cores
-of the machine, which exited 0 in 2025 s (34 minutes). In it `signoff run` ended with
+`.ci/run` on a clean clone of commit 8c1f0aa (HOME empty, `../shared` beside it) alone on the eight cores
+of the machine, which exited 0 in 1173 s (19.5 minutes). In it `signoff run` ended with
 `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
 four of its planted faults caught, SIGNOFF PASS gs_array8, SIGNOFF PASS gs_hamp, SIGNOFF PASS gs_nol and
-SIGNOFF PASS gs_scquad. That run used 244 CPU-minutes, so pinned to two cores it would take at least 122
-minutes, past the 100 minutes that the sign-off must keep, and on eight cores it took four minutes more
-than 30 (`ci_time` in `signoff/pending`, design note 34). No two-core run was made of this commit. The
-last one, of c0eec92 with `taskset -c 0,1` and beside other runs, exited 0 in 6842 s (114 minutes). Only SIGNOFF PASS
-is a sign-off.
+SIGNOFF PASS gs_scquad. `/usr/bin/time` around it counted 144.6 CPU-minutes of user and system time.
+The same `.ci/run` of 8c1f0aa on a clean clone with HOME empty, pinned to two cores with `taskset -c 0,1`
+around the whole run, exited 0 in 3817 s (63.6 minutes) and used 126.0 CPU-minutes, with every
+configuration at SIGNOFF PASS and every figure equal to the eight-core run's. Only SIGNOFF PASS is a
+sign-off.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row does not
@@ -67,16 +67,16 @@ run.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | fa500 | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | extracted core |
-| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.2977 | 0.09451 | extracted core |
-| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 105.8 | - | - | extracted core |
-| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.1093 | 0.09152 | 0.08844 | extracted core |
-| hr_error | `hr_trim.error_pct` | <= 2 % | 0.08499 | 0.1494 | 0.1142 | extracted core |
+| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.05304 | 0.005192 | extracted core |
+| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 142.7 | - | - | extracted core |
+| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.0929 | 0.1498 | 0.03115 | extracted core |
+| hr_error | `hr_trim.error_pct` | <= 2 % | 0.01473 | 0.02697 | 0.02456 | extracted core |
 | hold_droop | `hold.droop_mv` | <= 1 mV | 0.004953 | 0.002684 | 0.07442 | schematic |
 | readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
-| power | `power.power_mw` | <= 3.3 mW | 2.655 | - | - | extracted core |
-| function_tt | `channel.gain_err_pct` | -5 to 5 % | 0.9263 | - | - | extracted core |
-| function | `channel.gain_err_pct` | -15 to 15 % | 0.9263 | 10.09 | -8.421 | extracted core |
-| model_agreement | `model.gain_err_pct` | <= 3 % | 0.3921 | 0.4366 | 0.0837 | model against extracted core |
+| power | `power.power_mw` | <= 3.3 mW | 2.658 | - | - | extracted core |
+| function_tt | `channel.gain_err_pct` | -5 to 5 % | 1.769 | - | - | extracted core |
+| function | `channel.gain_err_pct` | -15 to 15 % | 1.769 | 11.09 | -7.589 | extracted core |
+| model_agreement | `model.gain_err_pct` | <= 3 % | 0.09444 | 0.1347 | 0.05901 | model against extracted core |
 | loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.003256 | 0.001361 | 0.008652 | extracted core |
 | loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.003253 | 0.00137 | 0.008661 | extracted core |
 | loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 3 | 3 | 3 | extracted core |
@@ -90,15 +90,15 @@ run.
 | ctrl_setup | `ctrl_flow.setup_slack_ns` | >= 0 ns | 21.17 | - | - | routed controller |
 | ctrl_hold | `ctrl_flow.hold_slack_ns` | >= 0 ns | 0.104 | - | - | routed controller |
 | ctrl_route | `ctrl_flow.route_violations` | <= 0 | 0 | - | - | routed controller |
-| dac_line_prev | `dac_line.prev_uv` | <= 50 uV | 2 | 3.4 | 1 | schematic |
-| dac_line_strobe | `dac_line.strobe_uv` | <= 20 uV | 1 | 0 | 1 | schematic |
-| rbk_mux_settle | `rbk_mux.settle_mv` | <= 0.1 mV | 5.1e-06 | 1.6e-06 | 0.0003084 | schematic |
+| dac_line_prev | `dac_line.prev_uv` | <= 50 uV | 2 | 3 | 3 | schematic |
+| dac_line_strobe | `dac_line.strobe_uv` | <= 20 uV | 0 | 1 | 1 | schematic |
+| rbk_mux_settle | `rbk_mux.settle_mv` | <= 0.1 mV | 5e-06 | 1.6e-06 | 0.0003085 | schematic |
 | rbk_mux_error | `rbk_mux.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
 | rbk_mux_pm | `rbk_mux.pm_deg` | >= 60 deg | 71.34 | 72.58 | 67.09 | schematic |
 | rbk_mux_step | `rbk_mux.overshoot_pct` | <= 10 % | 2.079 | 1.706 | 3.453 | schematic |
 | rbk_mux_break | `rbk_mux.gap_ns` | >= 0 ns | 197.2 | 197.3 | 197.3 | schematic |
 | rbk_mux_leak | `rbk_mux.leak_pa` | <= 1 pA | 0.09865 | 0.0594 | 0.3851 | schematic |
-| rbk_mux_power | `rbk_mux.power_uw` | <= 20 uW | 0.01168 | 0.009967 | 0.01499 | schematic |
+| rbk_mux_power | `rbk_mux.power_uw` | <= 20 uW | 0.01169 | 0.009971 | 0.01499 | schematic |
 | ibdist | `ibdist.err_pct` | <= 2.5 % | 0.007761 | 0.0008516 | 0.06017 | schematic |
 | ibdist_samples | `ibdist.err_pct` | <= 2.5 % | 1.281 | - | - | schematic |
 | ibdist_supply | `ibdist.idd_ua` | <= 50 uA | 47.5 | 47.5 | 47.53 | schematic |
@@ -107,10 +107,10 @@ run.
 | en_park_high | `channel.vo_pre_max_v` | <= 2.6 V | 1.664 | 1.516 | 1.812 | extracted core |
 | en_rail | `channel.rail_ns` | <= 10 ns | 0 | 0 | 0 | extracted core |
 | en_after_strobe | `channel.en_before_strobe` | <= 0 | 0 | 0 | 0 | extracted core |
-| en_first | `channel.first_err_pct` | <= 5 % | 0.1836 | 0.1466 | 0.1962 | extracted core |
+| en_first | `channel.first_err_pct` | <= 5 % | 0.2524 | 0.2595 | 0.223 | extracted core |
 | en_park_low_lr | `channel_lr.vo_pre_min_v` | >= 0.4 V | 1.648 | 1.498 | 1.798 | extracted core |
 | en_park_high_lr | `channel_lr.vo_pre_max_v` | <= 2.6 V | 1.738 | 1.552 | 1.869 | extracted core |
-| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 1.388 | 10.77 | 8.759 | extracted core |
+| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 2.614 | 12.26 | 8.332 | extracted core |
 | step_inbuf | `inbuf_ac.overshoot_pct` | <= 10 % | 0.03203 | 0.01201 | 0.07605 | schematic |
 | step_hamp | `hamp_step.overshoot_pct` | <= 10 % | 2.359 | 2.091 | 2.678 | extracted core |
 | step_guard | `guard_ac.overshoot_pct` | <= 10 % | 0 | 0 | 0 | schematic |
@@ -120,9 +120,9 @@ run.
 | noise_hr | `noise.hr_pa` | <= 1000 pA | 103.1 | 99.89 | 141.6 | extracted core |
 | noise_lr | `noise.lr_fa` | <= 100 fA | 9.634 | 9.217 | 11.22 | extracted core |
 | noise_lr100 | `noise.lr100_fa` | <= 5 fA | 3.799 | 3.627 | 4.159 | extracted core |
-| array_function_tt | `array.err_pct` | -5 to 5 % | 1.172 | - | - | extracted core |
-| array_effect | `array.effect_pct` | -0.1 to 0.1 % | -0.0748 | - | - | extracted core |
-| array_power | `array.power_mw` | <= 26.4 mW | 21.26 | - | - | extracted core |
+| array_function_tt | `array.err_pct` | -5 to 5 % | 1.815 | - | - | extracted core |
+| array_effect | `array.effect_pct` | -0.1 to 0.1 % | -0.03118 | - | - | extracted core |
+| array_power | `array.power_mw` | <= 26.4 mW | 21.29 | - | - | extracted core |
 
 
 The drawn blocks' own configurations gave the figures below in the same run, on the extracted layout.
@@ -130,12 +130,12 @@ The drawn blocks' own configurations gave the figures below in the same run, on 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | `gs_hamp` (7651 um2) | `hamp_dc.a0_db` | >= 80 dB | 98.8 | 99.6 | 95.9 |
-| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.064 | 0.031 | 0.078 |
-| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.429 (worst; least 0.018) | - | - |
-| `gs_nol` (4502 um2) | `nol_gap.gap_min_ns` | >= 2 ns | 3.58 | 4.00 | 3.43 |
-| `gs_nol` | `nol_gap.gap_max_ns` | <= 5 ns | 3.66 | 4.11 | 3.51 |
-| `gs_nol` | `nol_gap.edge_ns` | <= 1 ns | 0.27 | 0.33 | 0.24 |
-| `gs_nol` | `nol_gap.overlap_v` | <= 0.3 V | 0.111 | 0.110 | 0.111 |
+| `gs_scquad` (15080 um2) | `scquad_arms.epsilon_pct` | <= 1.25 % | 0.0005 | 0.0013 | 0.0007 |
+| `gs_scquad` | `scquad_arms.epsilon_pct`, 10 mismatch samples | <= 1.25 % | 0.372 (worst; least 0.007) | - | - |
+| `gs_nol` (4502 um2) | `nol_gap.gap_min_ns` | >= 2 ns | 3.55 | 3.99 | 3.41 |
+| `gs_nol` | `nol_gap.gap_max_ns` | <= 5 ns | 3.66 | 4.12 | 3.52 |
+| `gs_nol` | `nol_gap.edge_ns` | <= 1 ns | 0.29 | 0.37 | 0.29 |
+| `gs_nol` | `nol_gap.overlap_v` | <= 0.3 V | 0.107 | 0.107 | 0.106 |
 
 At tt the low-range rows (`lr_error`, `fa500`) read 0 by construction. The trim and the measurement use
 the same inputs at 3.3 V and 27 C, so the bench runs the deck once and prints `at_trim_conditions = 1`.
@@ -152,19 +152,24 @@ Its rows run at tt. `make array_corners` runs the same deck at ss_cold and ff_ho
 gain of every corner is held by row `function` of the channel (15 %). The short array benches
 (`dac_line`, `rbk_mux`, `ibdist`) run at every corner in `signoff/gs_channel.toml`.
 
-The sign-off's step control follows each row's limit (design note 21). The trim and linearity decks
-run at `reltol=3e-4`, which shifts every current alike, and the trim or the end-point line takes the
-shift out, so `hr_error` and `hr_nonlin` moved by 0.03 and 0.02 % against the earlier settings. The low
-range runs at ngspice's default current and charge tolerances, which moved `lr_error` at ss_cold from
-0.10 to 0.30 % against a limit of 10 %. `hr_rout` and `model` keep `reltol=1e-4`, because their figures
-follow a current itself. The untrimmed gain of `channel` reads 0.93 % at tt against 1.14 % at
-`reltol=1e-4`. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
+The sign-off's step control follows each row's limit (design notes 21, 35 and 36). Every charge of a
+switched circuit comes from an integrator on the bench's ammeter, a current-controlled source into a
+capacitor on a node of its own, read at the two ends of each window, so that a figure follows the charge
+that the solver moved and not its time points (test `tests/test_charge.py`). The point decks of all three
+ranges run at `reltol=1e-3` with `vntol=1e-5`, and a deck that stops on a time step too small runs once
+more at `reltol=1e-4`. `channel` runs at `6e-4`, `channel_lr` and `dac_line` at `3e-4`. A high-range
+point settles for three periods after EN and measures two, or settles for ten after a step of the
+electrode's far end, and the high-range decks and the array cap the step at 2 ns, as does `power`. Each
+of these settings moved its row's figure by less than a tenth of the row's limit against the tightest
+setting tried. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
 ngspice has no periodic noise analysis (datasheet section 6.1).
 
-`signoff/pending` holds one row, `ci_time`, the sign-off's time on two and on eight cores (design note
-34). Row `array_effect` is met at -0.075 % after a fourth attempt, which put 25 pF of MIM decoupling on
-VDDA for each channel of gs_array8 and gave the bench's lone channel the clock path of an array channel
-(design note 33).
+`signoff/pending` is empty. Its last row, `ci_time`, left it with the two runs above: the sign-off
+stays within 160 CPU-minutes, within 90 minutes on two cores and within 25 minutes on eight (design note
+36). The CPU count varies by about a tenth between runs of the same work, as large as the eight-core
+run's margin. Row `array_effect` is met at -0.031 % after a fourth attempt, which put 25 pF of MIM
+decoupling on VDDA for each channel of gs_array8 and gave the bench's lone channel the clock path of an
+array channel (design note 33).
 
 ## Use
 
