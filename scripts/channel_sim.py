@@ -195,6 +195,16 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
     # before EN. The windows read the same current to six digits, and a high-range run is a third shorter.
     clock = clock_start(enable, period)
 
+    # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz. A step cap
+    # of 2 ns (a fiftieth of a period at 10 MHz) reads the charge as 1 ns does, within a tenth of every
+    # high-range limit, in 13 to 17 % less time; 4 ns moved hr_rout by 2.5 MOhm (design note 36). The run
+    # goes on for a fiftieth of a period after the last window, since a find at the stop time itself
+    # fails where the last step lands a rounding error short of it.
+    if band.range_high:
+        step, step_cap = min(period / 100, 1e-9), min(period / 50, 2e-9)
+    else:
+        step, step_cap = period / 1000, period / 50
+
     lines = [f"* {title}", header, f'.include "{netlist}"',
              f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
              f'.include "{ROOT}/benches/electrode.spice"', f'.include "{ROOT}/cells/gs_channel.spice"',
@@ -212,15 +222,7 @@ def deck(header, netlist, inputs, band, vdd, vddd, ce_offsets=None, elec_ic=0.0,
              *_double_layer_cards(double_layer, offsets[0], elec_ic),
              f".options {band.options}",
              ".save v(elec) v(q_am)",
-             # ngspice caps its step at tstep unless told, which would take a million steps at 500 Hz. A
-             # step cap of 2 ns (a fiftieth of a period at 10 MHz) reads the charge as 1 ns does, within a
-             # tenth of every high-range limit, in 13 to 17 % less time; 4 ns moved hr_rout by 2.5 MOhm
-             # (design note 36).
-             # The run goes on for a fiftieth of a period after the last window, since a find at the
-             # stop time itself fails where the last step lands a rounding error short of it.
-             f".tran {min(period / 100, 1e-9):.9g} {stop + period / 50:.9g} 0 {min(period / 50, 2e-9):.9g} uic"
-             if band.range_high
-             else f".tran {period / 1000:.9g} {stop + period / 50:.9g} 0 {period / 50:.9g} uic", "", ".control", "run"]
+             f".tran {step:.9g} {stop + period / 50:.9g} 0 {step_cap:.9g} uic", "", ".control", "run"]
     for index, point in enumerate(points):
         begin, end = point["window"]
         lines += [*charge.window_cards(f"q_{index}", "q_am", band.integrator_farads, begin, end),
