@@ -164,12 +164,14 @@ of these settings moved its row's figure by less than a tenth of the row's limit
 setting tried. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
 ngspice has no periodic noise analysis (datasheet section 6.1).
 
-`signoff/pending` is empty. Its last row, `ci_time`, left it with the two runs above: the sign-off
-stays within 160 CPU-minutes, within 90 minutes on two cores and within 25 minutes on eight (design note
-36). The CPU count varies by about a tenth between runs of the same work, as large as the eight-core
-run's margin. Row `array_effect` is met at -0.031 % after a fourth attempt, which put 25 pF of MIM
-decoupling on VDDA for each channel of gs_array8 and gave the bench's lone channel the clock path of an
-array channel (design note 33).
+`signoff/pending` holds no unmet row. It lists the parts not yet built: the layouts of gs_hold, gs_inbuf,
+gs_guard, gs_rbk, gs_bias, gs_ibdist and gs_rbkmux and the top levels of the channel and the array, and
+the array's corner record, which waits for the repair of the array bench. Row `ci_time` left it with the
+two runs above: the sign-off stays within 160 CPU-minutes, within 90 minutes on two cores and within 25
+minutes on eight (design note 36). The CPU count varies by about a tenth between runs of the same work,
+as large as the eight-core run's margin. Row `array_effect` is met at -0.031 % after a fourth attempt,
+which put 25 pF of MIM decoupling on VDDA for each channel of gs_array8 and gave the bench's lone channel
+the clock path of an array channel (design note 33).
 
 ## Use
 
