@@ -43,7 +43,8 @@ module gs_ctrl #(
   // ===================================================================================================
   // Parameter rules
   // ===================================================================================================
-  // The line needs a lead after SLOT moves, the strobe ends before CONVERT, and CONVERT lies inside RSEL
+  // The line needs a lead after SLOT moves, the strobe ends before CONVERT, CONVERT lies inside RSEL,
+  // and RSEL opens in every slot
   if (LEAD_CYCLES < 1 || STROBE_CYCLES < 1 || GAP_CYCLES < 1) begin : bad_lengths
     $error("gs_ctrl: LEAD_CYCLES, STROBE_CYCLES and GAP_CYCLES must each be at least 1");
   end
@@ -52,6 +53,12 @@ module gs_ctrl #(
   end
   if (CONVERT_LEAD_CYCLES < GAP_CYCLES + 1) begin : bad_convert
     $error("gs_ctrl: CONVERT must lie inside RSEL, so CONVERT_LEAD_CYCLES must exceed GAP_CYCLES");
+  end
+  if (GAP_CYCLES > CONVERT_AT) begin : bad_select
+    $error("gs_ctrl: RSEL must rise by the convert point, SLOT_CYCLES - CONVERT_LEAD_CYCLES");
+  end
+  if (2 * GAP_CYCLES >= SLOT_CYCLES) begin : bad_gap
+    $error("gs_ctrl: RSEL must open in every slot, so 2 * GAP_CYCLES must be less than SLOT_CYCLES");
   end
 
   // ===================================================================================================
