@@ -198,3 +198,73 @@ The input floor of gs_hamp (review finding M8) holds: with the input at VREF - 0
 supply) the open-loop gain stays above 95 dB at every crossing. gs_scquad's epsilon is near zero here
 because the schematic has no top-plate wiring. Its drawn arms are judged in ``signoff/gs_scquad.toml``.
 The crossings do not cover mismatch or the extracted layout.
+
+3. Bias distribution
+--------------------
+
+Bench ``ibdist`` holds gs_ibdist to the limits of the channel's rows ibdist, ibdist_supply and
+ibdist_compliance, on the schematic with a gs_bias on every output. The figures below come from ``make
+crossings`` on commit 94387e4, and ``signoff sim signoff/crossings/crossings.toml ibdist`` at each corner
+on the same commit read the same values. Every row is met, so the circuit was left as it is. The mismatch
+samples of row ibdist_samples belong to the channel's typical corner and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 14 14 14
+
+   * - Row (bench)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+     - Block
+   * - ibdist (ibdist), %
+     - at most 2.5
+     - 0.00085
+     - 0.034
+     - 0.013
+     - 0.0071
+     - gs_ibdist
+   * - ibdist_supply (ibdist), uA
+     - at most 50
+     - 47.50
+     - 47.51
+     - 47.51
+     - 47.50
+     - gs_ibdist
+   * - ibdist_compliance (ibdist), %
+     - at most 0.5
+     - 0.00021
+     - 0.00024
+     - 0.00019
+     - 0.00020
+     - gs_ibdist
+
+The same run printed the voltage at the block's input (IBIAS) and at output IB0, which is the input of
+its gs_bias. The table lists them, in V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Node
+     - slow_cold
+     - fast_hot_low
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+   * - IBIAS
+     - 1.31
+     - 0.95
+     - 1.10
+     - 1.16
+   * - IB0
+     - 0.877
+     - 0.736
+     - 0.862
+     - 0.760
+
+The supply current is set by the mirror ratios (5 uA in, 2.5 uA of reference and 40 uA out), so it
+changes by less than 0.02 uA between corners. IB0 stays inside the 0.6 V to 1.2 V of the compliance
+sweep at every crossing. slow_cold has the settings of the channel's ss_cold corner and reads the same
+figures.
