@@ -2,8 +2,9 @@
 # -----------------------------------------------------------------------------------------------------
 # rbk_mux_bench.py   Readback multiplexer bench of the array
 # -----------------------------------------------------------------------------------------------------
-"""The rbk_mux bench: slot settling, break before make, power, phase margin, step, leakage and the
-trimmed readback error through gs_rbkmux. Prints its figures, or nothing and exits 1 on any failure."""
+"""The rbk_mux bench: slot settling, break before make, power, phase margin, step, leakage, the gates'
+state without VDDD and the trimmed readback error through gs_rbkmux. Prints its figures, or nothing and
+exits 1 on any failure."""
 
 import sys
 from pathlib import Path
@@ -32,6 +33,14 @@ OFF_MARGIN = 0.3
 STEP = 0.05
 STEP_TIME = 100e-9
 PM_CASES = {"mid": 0.0, "low": -SWING, "high": SWING}
+
+# VDDA without VDDD, and VDDD falling while a channel is selected
+OFF_RAMP = 5e-6
+OFF_SETTLE = 1e-6
+OFF_HOLD = 4e-6
+DROP_CHANNEL = 3
+DROP_AT = 2e-6
+DROP_FALL = 100e-9
 
 
 # -----------------------------------------------------------------------------------------------------
@@ -81,10 +90,15 @@ def value_at(time, wave, instant):
 
 
 def settle_error(time, line, outputs, plan):
-    """Largest |V(RBK) - V(RBKk)| at CONVERT of each slot, RBKk the selected channel's output."""
+    """Largest |V(RBK) at CONVERT - V(RBKk) at the start of the slot|, RBKk the selected channel's output.
+
+    The reference is taken while both gates are off, because once the gate closes the 10 pF line kicks
+    the buffer's output along with RBK, and a comparison at CONVERT would cancel a slow recovery. The
+    output before the gate closes holds the buffer's offset at its own level, which its input would not.
+    """
     if len(outputs) != CHANNELS:
         raise MeasurementError(f"{len(outputs)} channel outputs, expected {CHANNELS}")
-    return max(abs(value_at(time, line, slot["convert"]) - value_at(time, outputs[slot["channel"]], slot["convert"]))
+    return max(abs(value_at(time, line, slot["convert"]) - value_at(time, outputs[slot["channel"]], slot["start"]))
                for slot in plan)
 
 
@@ -127,6 +141,18 @@ def break_gap(time, old_drive, new_drive, boundary, window=1e-6, level=OFF_MARGI
     opened = [moment for moment, direction in _crossings(span, old, level) if direction < 0][-1]
     closed = [moment for moment, direction in _crossings(span, new, level) if direction > 0][0]
     return closed - opened
+
+
+def gates_on(time, sel, sel_b, vdd, start, stop):
+    """Channels whose gate drive rises above OFF_MARGIN anywhere from start to stop."""
+    time = _check_time(time)
+    if len(sel) != CHANNELS or len(sel_b) != CHANNELS:
+        raise MeasurementError(f"{len(sel)} sel and {len(sel_b)} sel_b waves, expected {CHANNELS} of each")
+    inside = (time >= start) & (time <= stop)
+    if not stop > start or time[0] > start or time[-1] < stop or np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no run from {start:.9g} s to {stop:.9g} s")
+    return [channel for channel in range(CHANNELS)
+            if gate_drive(np.asarray(sel[channel])[inside], np.asarray(sel_b[channel])[inside], vdd).max() > OFF_MARGIN]
 
 
 def average_power(time, supplies):
@@ -250,6 +276,50 @@ def leak_deck(header, netlist, vdd, vddd):
     return "\n".join(lines)
 
 
+def _latch_vectors():
+    return ([f"v(xmux.sel{channel})" for channel in range(CHANNELS)]
+            + [f"v(xmux.sel_b{channel})" for channel in range(CHANNELS)])
+
+
+def vddd_off_deck(header, netlist, vdd):
+    """VDDA ramps with VDDD and every RSEL at 0 V, every node starting from 0 V (uic). The inputs ramp
+    with VDDA."""
+    stop = OFF_RAMP + OFF_SETTLE + OFF_HOLD
+    lines = ["* readback multiplexer, VDDA without VDDD", header, f'.include "{netlist}"', *CHANNEL_CELL,
+             f"Vdda     vdda     0 pwl(0 0 {OFF_RAMP:.9g} {vdd})", "Vddd     vddd     0 0",
+             f"Vmux_a   vdda_mux 0 pwl(0 0 {OFF_RAMP:.9g} {vdd})", "Vmux_d   vddd_mux 0 0"]
+    for channel in range(CHANNELS):
+        lines += [f"Vin{channel} src{channel} 0 pwl(0 0 {OFF_RAMP:.9g} {channel_level(channel, vdd):.9g})",
+                  f"Xch{channel} src{channel} rbk{channel} vdda vddd rbk_mux_channel"]
+    lines += [_mux("Xmux", [f"rbk{channel}" for channel in range(CHANNELS)], ["0"] * CHANNELS, "rbk"),
+              f"Crbk rbk 0 {LOAD}",
+              ".options method=gear reltol=1e-5 klu",
+              f".save {' '.join(_latch_vectors())}",
+              f".tran 1n {stop:.9g} 0 20n uic", ".control", "run",
+              f"wrdata vddd_off.txt {' '.join(_latch_vectors())}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vddd_drop_deck(header, netlist, vdd, vddd):
+    """Every supply up with DROP_CHANNEL selected, then VDDD and its RSEL fall together."""
+    fall = f"pwl(0 {vddd} {DROP_AT:.9g} {vddd} {DROP_AT + DROP_FALL:.9g} 0)"
+    stop = DROP_AT + DROP_FALL + OFF_SETTLE + OFF_HOLD
+    lines = ["* readback multiplexer, VDDD falling", header, f'.include "{netlist}"', *CHANNEL_CELL,
+             f"Vdda     vdda     0 {vdd}", f"Vddd     vddd     0 {fall}",
+             f"Vmux_a   vdda_mux 0 {vdd}", f"Vmux_d   vddd_mux 0 {fall}", f"Vrsel rsel 0 {fall}"]
+    for channel in range(CHANNELS):
+        lines += [f"Vin{channel} src{channel} 0 {channel_level(channel, vdd):.9g}",
+                  f"Xch{channel} src{channel} rbk{channel} vdda vddd rbk_mux_channel"]
+    selects = ["rsel" if channel == DROP_CHANNEL else "0" for channel in range(CHANNELS)]
+    lines += [_mux("Xmux", [f"rbk{channel}" for channel in range(CHANNELS)], selects, "rbk"),
+              f"Crbk rbk 0 {LOAD}",
+              ".options method=gear reltol=1e-5 klu",
+              f".save {' '.join(_latch_vectors())}",
+              f".tran 1n {stop:.9g} 0 20n", ".control", "run",
+              f"wrdata vddd_drop.txt {' '.join(_latch_vectors())}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # -----------------------------------------------------------------------------------------------------
 # figures
 # -----------------------------------------------------------------------------------------------------
@@ -283,16 +353,44 @@ def leak_figures(text):
     return {"leak_pa": max(abs(low), abs(high)) * 1e12}
 
 
+def vddd_off_figures(folder, vdd):
+    """Each latch's levels at the end of the run and the count of gates that conduct after the ramp."""
+    time, columns = read_wrdata(Path(folder) / "vddd_off.txt", 2 * CHANNELS)
+    sel, sel_b = columns[:CHANNELS], columns[CHANNELS:]
+    start = OFF_RAMP + OFF_SETTLE
+    figures = {"vddd_off_on": len(gates_on(time, sel, sel_b, vdd, start, time[-1]))}
+    for channel in range(CHANNELS):
+        figures[f"vddd_off_sel{channel}_v"] = float(sel[channel][-1])
+        figures[f"vddd_off_sel_b{channel}_v"] = float(sel_b[channel][-1])
+    return figures
+
+
+def vddd_drop_figures(folder, vdd):
+    """Count of gates that conduct once VDDD has fallen. The selected gate must conduct before, or the
+    run cannot judge the fall."""
+    time, columns = read_wrdata(Path(folder) / "vddd_drop.txt", 2 * CHANNELS)
+    sel, sel_b = columns[:CHANNELS], columns[CHANNELS:]
+    before = gates_on(time, sel, sel_b, vdd, OFF_SETTLE, DROP_AT)
+    if before != [DROP_CHANNEL]:
+        raise MeasurementError(f"gates {before} conduct before VDDD falls, expected [{DROP_CHANNEL}]")
+    after = gates_on(time, sel, sel_b, vdd, DROP_AT + DROP_FALL + OFF_SETTLE, time[-1])
+    return {"vddd_drop_on": len(after)}
+
+
 def rbk_mux(setting):
     vdd, vddd, folder = setting["vdd"], setting["vddd"], setting["folder"]
     plan = slot_plan()
     decks = [("slots", slots_deck(setting["header"], setting["netlist"], vdd, vddd, plan)),
              ("pm", pm_deck(setting["header"], setting["netlist"], vdd, vddd)),
-             ("leak", leak_deck(setting["header"], setting["netlist"], vdd, vddd))]
-    _, _, leak_text = sim.run_together(decks, folder, at_once=2)
+             ("leak", leak_deck(setting["header"], setting["netlist"], vdd, vddd)),
+             ("vddd_off", vddd_off_deck(setting["header"], setting["netlist"], vdd)),
+             ("vddd_drop", vddd_drop_deck(setting["header"], setting["netlist"], vdd, vddd))]
+    _, _, leak_text, _, _ = sim.run_together(decks, folder, at_once=2)
     figures = slot_figures(folder, vdd, vddd, plan)
     figures.update(pm_figures(folder))
     figures.update(leak_figures(leak_text))
+    figures.update(vddd_off_figures(folder, vdd))
+    figures.update(vddd_drop_figures(folder, vdd))
     figures.update(trim_bench.rbk_mux_trim(setting))
     return figures
 

@@ -80,6 +80,41 @@ def test_settle_compares_selected_channel():
     assert bench.settle_error(TIME, line, outputs, PLAN) == pytest.approx(1e-3, rel=1e-6)
 
 
+def kicked(slot_index, kick, residual):
+    """The selected buffer's output kicked by kick when its gate closes and decaying to residual at
+    CONVERT, with RBK following it, as a slow recovery looks from the line."""
+    line, outputs = outputs_and_line()
+    slot = PLAN[slot_index]
+    level = bench.channel_level(slot["channel"], VDD)
+    close = slot["start"] + 100e-9
+    tau = (slot["convert"] - close) / np.log(kick / residual)
+    inside = (TIME >= close) & (TIME < slot["start"] + 32e-6)
+    wave = level + kick * np.exp(-(TIME[inside] - close) / tau)
+    outputs[slot["channel"]] = outputs[slot["channel"]].copy()
+    outputs[slot["channel"]][inside] = wave
+    line[inside] = wave
+    return line, outputs
+
+
+@pytest.mark.parametrize("slot", [0, 7])
+def test_kicked_buffer_does_not_cancel(slot):
+    line, outputs = kicked(slot, 0.2, 3e-4)
+    assert bench.settle_error(TIME, line, outputs, PLAN) == pytest.approx(3e-4, rel=1e-3)
+
+
+def test_kicked_buffer_downward():
+    line, outputs = kicked(4, -0.2, -5e-4)
+    assert bench.settle_error(TIME, line, outputs, PLAN) == pytest.approx(5e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(3e-4, -1e-4), (-1e-4, 3e-4)])
+def test_settle_takes_worst_slot_in_both_orders(first, second):
+    line, outputs = outputs_and_line(2, first)
+    later, _ = outputs_and_line(6, second)
+    line = line + later - outputs_and_line()[0]
+    assert bench.settle_error(TIME, line, outputs, PLAN) == pytest.approx(3e-4, rel=1e-6)
+
+
 def test_settle_rejects_missing_channel_and_short_run():
     line, outputs = outputs_and_line()
     with pytest.raises(MeasurementError):
@@ -128,6 +163,125 @@ def test_gap_takes_last_opening_and_first_closing():
     old = np.where((TIME > boundary - 500e-9) & (TIME < boundary - 400e-9), 0.0, ramp(boundary - 100e-9, boundary - 99e-9, 3.3, 0.0))
     new = ramp(boundary + 100e-9, boundary + 101e-9, 0.0, 3.3)
     assert bench.break_gap(TIME, old, new, boundary) == pytest.approx(200e-9, abs=2e-9)
+
+
+# -----------------------------------------------------------------------------------------------------
+# latch state without VDDD
+# -----------------------------------------------------------------------------------------------------
+
+def latches(on=(), sel_level=VDD, sel_b_level=0.0):
+    """sel and sel_b of eight deselected latches, with those in on at the given levels."""
+    sel = [np.zeros_like(TIME) for _ in range(8)]
+    sel_b = [np.full_like(TIME, VDD) for _ in range(8)]
+    for channel in on:
+        sel[channel] = np.full_like(TIME, sel_level)
+        sel_b[channel] = np.full_like(TIME, sel_b_level)
+    return sel, sel_b
+
+
+def test_gates_on_known():
+    sel, sel_b = latches()
+    sel[2] = np.full_like(TIME, 0.31)
+    sel_b[5] = np.full_like(TIME, VDD - 0.31)
+    sel[6] = np.full_like(TIME, 0.29)
+    sel_b[7] = np.full_like(TIME, VDD - 0.29)
+    assert bench.gates_on(TIME, sel, sel_b, VDD, 10e-6, 20e-6) == [2, 5]
+
+
+def test_gates_on_only_inside_window():
+    sel, sel_b = latches()
+    sel[1] = np.where((TIME > 5e-6) & (TIME < 6e-6), VDD, 0.0)
+    sel_b[4] = np.where((TIME > 21e-6) & (TIME < 22e-6), 0.0, VDD)
+    assert bench.gates_on(TIME, sel, sel_b, VDD, 10e-6, 20e-6) == []
+    assert bench.gates_on(TIME, sel, sel_b, VDD, 5.5e-6, 21.5e-6) == [1, 4]
+
+
+def test_gates_on_rejects_missing_latch_and_window():
+    sel, sel_b = latches()
+    with pytest.raises(MeasurementError):
+        bench.gates_on(TIME, sel[:7], sel_b, VDD, 10e-6, 20e-6)
+    with pytest.raises(MeasurementError):
+        bench.gates_on(TIME, sel, sel_b, VDD, 20e-6, 10e-6)
+    with pytest.raises(MeasurementError):
+        bench.gates_on(TIME, sel, sel_b, VDD, 10e-6, TIME[-1] + 1e-6)
+
+
+def write_latches(path, sel, sel_b, time=TIME):
+    data = []
+    for column in [*sel, *sel_b]:
+        data += [time, column]
+    np.savetxt(path, np.column_stack(data))
+
+
+def test_vddd_off_figures_from_file(tmp_path):
+    time = np.linspace(0, bench.OFF_RAMP + bench.OFF_SETTLE + bench.OFF_HOLD, 2001)
+    sel = [np.zeros_like(time) for _ in range(8)]
+    sel_b = [np.full_like(time, VDD) for _ in range(8)]
+    # channel 3 comes up selected and channel 6 halfway, both after the ramp
+    sel[3] = np.full_like(time, VDD)
+    sel_b[3] = np.full_like(time, 0.01)
+    sel[6] = np.full_like(time, 1.5)
+    sel_b[6] = np.full_like(time, 3.25)
+    # a gate that conducts only during the ramp is not counted
+    sel[0] = np.where(time < bench.OFF_RAMP / 2, 1.0, 0.0)
+    write_latches(tmp_path / "vddd_off.txt", sel, sel_b, time)
+    figures = bench.vddd_off_figures(tmp_path, VDD)
+    assert figures["vddd_off_on"] == 2
+    assert figures["vddd_off_sel3_v"] == pytest.approx(VDD)
+    assert figures["vddd_off_sel_b3_v"] == pytest.approx(0.01)
+    assert figures["vddd_off_sel6_v"] == pytest.approx(1.5)
+    assert figures["vddd_off_sel0_v"] == pytest.approx(0.0)
+    assert figures["vddd_off_sel_b7_v"] == pytest.approx(VDD)
+
+
+def test_vddd_off_missing_or_short_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        bench.vddd_off_figures(tmp_path, VDD)
+    sel, sel_b = latches()
+    write_latches(tmp_path / "vddd_off.txt", sel, sel_b[:7])
+    with pytest.raises(MeasurementError):
+        bench.vddd_off_figures(tmp_path, VDD)
+
+
+def drop_run(stays_on=(), selected=(bench.DROP_CHANNEL,)):
+    time = np.linspace(0, bench.DROP_AT + bench.DROP_FALL + bench.OFF_SETTLE + bench.OFF_HOLD, 4001)
+    before = time < bench.DROP_AT + bench.DROP_FALL
+    sel = [np.zeros_like(time) for _ in range(8)]
+    sel_b = [np.full_like(time, VDD) for _ in range(8)]
+    for channel in selected:
+        sel[channel] = np.where(before | (channel in stays_on), VDD, 0.0)
+        sel_b[channel] = np.where(before | (channel in stays_on), 0.0, VDD)
+    for channel in stays_on:
+        if channel not in selected:
+            sel[channel] = np.where(before, 0.0, VDD)
+    return time, sel, sel_b
+
+
+def test_vddd_drop_counts_gates_left_on(tmp_path):
+    write_latches(tmp_path / "vddd_drop.txt", *drop_run()[1:], time=drop_run()[0])
+    assert bench.vddd_drop_figures(tmp_path, VDD) == {"vddd_drop_on": 0}
+    time, sel, sel_b = drop_run(stays_on=(bench.DROP_CHANNEL, 5))
+    write_latches(tmp_path / "vddd_drop.txt", sel, sel_b, time)
+    assert bench.vddd_drop_figures(tmp_path, VDD) == {"vddd_drop_on": 2}
+
+
+@pytest.mark.parametrize("selected", [(), (5,), (bench.DROP_CHANNEL, 5)])
+def test_vddd_drop_without_the_selected_gate_fails(tmp_path, selected):
+    time, sel, sel_b = drop_run(selected=selected)
+    write_latches(tmp_path / "vddd_drop.txt", sel, sel_b, time)
+    with pytest.raises(MeasurementError):
+        bench.vddd_drop_figures(tmp_path, VDD)
+
+
+def test_vddd_decks_hold_vddd_and_rsel_low():
+    deck = bench.vddd_off_deck(".param vdd=3.3", "cells.spice", 3.3)
+    cards = {line.split()[0]: line for line in deck.splitlines() if line.strip()}
+    assert cards["Vddd"].split()[3] == "0" and cards["Vmux_d"].split()[3] == "0"
+    assert f"pwl(0 0 {bench.OFF_RAMP:.9g} 3.3)" in cards["Vmux_a"]
+    assert cards["Xmux"].split()[9:17] == ["0"] * 8
+    deck = bench.vddd_drop_deck(".param vdd=3.3", "cells.spice", 3.3, 1.2)
+    mux = [line for line in deck.splitlines() if line.startswith("Xmux")][0].split()
+    assert mux[9:17] == ["0"] * 3 + ["rsel"] + ["0"] * 4
 
 
 # -----------------------------------------------------------------------------------------------------
