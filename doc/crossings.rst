@@ -198,3 +198,80 @@ The input floor of gs_hamp (review finding M8) holds: with the input at VREF - 0
 supply) the open-loop gain stays above 95 dB at every crossing. gs_scquad's epsilon is near zero here
 because the schematic has no top-plate wiring. Its drawn arms are judged in ``signoff/gs_scquad.toml``.
 The crossings do not cover mismatch or the extracted layout.
+
+3. Readback multiplexer
+-----------------------
+
+gs_rbkmux runs at the crossings in its own bench ``rbk_mux``, with the rows of
+``signoff/gs_channel.toml`` at the same limits. The figures below come from ``signoff sim
+signoff/crossings/crossings.toml rbk_mux`` at each corner on commit 0b1be08, on the schematic of
+gs_rbkmux, gs_rbk and gs_bias. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Row (bench ``rbk_mux``)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+   * - rbk_mux_settle, mV
+     - at most 0.1
+     - 1.4e-06
+     - 0.00024
+     - 3.5e-06
+     - 3.6e-05
+   * - rbk_mux_error, mV
+     - at most 1
+     - 0.030
+     - 0.217
+     - 0.031
+     - 0.059
+   * - rbk_mux_pm, deg
+     - at least 60
+     - 72.6
+     - 70.8
+     - 71.3
+     - 71.3
+   * - rbk_mux_step, %
+     - at most 10
+     - 1.71
+     - 2.58
+     - 2.41
+     - 1.70
+   * - rbk_mux_break, ns
+     - at least 0
+     - 196.8
+     - 196.6
+     - 196.8
+     - 197.2
+   * - rbk_mux_leak, pA
+     - at most 1
+     - 0.059
+     - 0.298
+     - 0.128
+     - 0.084
+   * - rbk_mux_power, uW
+     - at most 20
+     - 1.24
+     - 1.30
+     - 1.65
+     - 2.04
+   * - rbk_mux_vddd_off, gates
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rbk_mux_vddd_drop, gates
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+After the VDDA ramp without VDDD, every sel read below 10 nV and every sel_b read VDDA to the five digits
+printed, at all four corners. slow_cold has the process, supplies and temperature of the channel's
+ss_cold, and its figures are the same.
