@@ -38,6 +38,15 @@ Vrange   range_cmd  0 0
 
 .control
 run
+
+* A run that stops on a time step too small runs once more at reltol 1e-4 (design note 37).
+let last = length(time) - 1
+if time[last] < 13.99m
+  echo "channel_lr: run stopped, again at reltol 1e-4"
+  option reltol=1e-4
+  run
+end
+
 let near_rail = (v(xch.vo) gt v(vdda) - 0.2) + (v(xch.vo) lt 0.2)
 
 * charge displaced by the second strobe with EN low

@@ -104,7 +104,8 @@ The top netlist ``cells/gs_channel.spice`` has the pins below.
 4.1 Power-up
 ~~~~~~~~~~~~
 
-VDDA, VDDD and the bias current may come up in any order. The controller holds every EN low from its
+VDDA, VDDD and the bias current may come up in any order. Without VDDD every gate of the array's readback
+multiplexer rests deselected. The controller holds every EN low from its
 reset, and HOLD is undefined until the channel's first strobe (near 0 V after the supply ramp), so the
 switched current stays off while a running clock would otherwise drive up to -3 uA. CLK starts with the
 controller, and arms A and B switch from the first period, which charges their top plates and brings VO
@@ -323,8 +324,9 @@ The table lists the ports.
      - 8
      - EN of each channel
 
-The slot timing is set by parameters, which a bench may shorten. An illegal set stops elaboration. The
-table lists them with the chip's values.
+The slot timing is set by parameters, which a bench may shorten. An illegal set stops elaboration, and
+``tests/test_ctrl_rules.py`` elaborates one refused set for every rule in Icarus and in Yosys. The table
+lists the parameters with the chip's values.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +346,8 @@ table lists them with the chip's values.
      - SAMPLE length (1 us), at least 1, ending by the CONVERT cycle
    * - GAP_CYCLES
      - 2
-     - RSEL low at each end of a slot (100 ns), at least 1
+     - RSEL low at each end of a slot (100 ns), at least 1, at most SLOT_CYCLES - CONVERT_LEAD_CYCLES, and
+       less than half of SLOT_CYCLES
    * - CONVERT_LEAD_CYCLES
      - 20
      - From CONVERT to the end of the slot (1 us), more than GAP_CYCLES
@@ -1288,9 +1291,15 @@ leaves gs_bias (2.1 % at ff_hot) every block's bias within 5 %.
 Each of the eight gates of gs_rbkmux is an NMOS in parallel with two PMOS in series, driven by a level
 shifter from its 1.2 V RSEL. While a gate is off, the node between the two PMOS is clamped to VSSA and
 the line-side PMOS has its gate tied to the line, so the kit's PMOS gate-induced drain leakage (several
-pA a gate at 70 C with the gate at VDDA) never reaches RBK. The line-side PMOS has its n-well on RBK, which
-the layout must draw for each gate. The selected gs_rbk drives its gate and the 10 pF line, and RBK
-settles to within 0.1 mV of it about 3 us into the slot, long before CONVERT.
+pA a gate at 70 C with the gate at VDDA) never reaches RBK. The PMOS that ties that gate to the line
+(XMGkU) has its n-well on RBK, which the layout must draw for each gate. The line-side PMOS (XMGkQ) has its
+n-well on VDDA. The selected gs_rbk drives its gate and the 10 pF line, and RBK settles to within
+0.1 mV of the buffer's own level before the gate closed about 3 us into the slot, long before CONVERT.
+
+Without VDDD neither pull-down of a level shifter conducts. A weak PMOS from VDDA to sel_b with its gate
+on VDDD (0.35/20 um) and an NMOS from sel to VSSA with its gate on sel_b then make the deselected state
+the only stable one, so a VDDA ramp or a fall of VDDD leaves every gate off (rows ``rbk_mux_vddd_off``
+and ``rbk_mux_vddd_drop``). The selected channel draws 0.55 uA through the weak PMOS.
 
 12.4 Characteristics
 ~~~~~~~~~~~~~~~~~~~~

@@ -656,8 +656,9 @@ another gate bias could reach 1 pA. The PMOS path is now split at a node that an
 while the gate is off, and the line-side PMOS has its gate tied to the line, so it neither conducts nor
 sees a gate-drain field. What remains is mostly junction leakage, 0.385 pA at ff_hot with all eight gates
 off. The review of the array plan found the multiplexer's leakage sound without the GIDL term.
-The line-side PMOS has its n-well on RBK, a well that the layout must draw for each gate and whose diode to
-the substrate the MOS model does not hold.
+The PMOS that ties the line-side gate to the line while the gate is off (XMGkU) has its n-well on RBK, a
+well that the layout must draw for each gate and whose diode to the substrate the MOS model does not hold.
+The line-side PMOS itself (XMGkQ) has its n-well on VDDA.
 
 26. Channel bench: strobe on the first CLK edge
 -----------------------------------------------
@@ -1637,3 +1638,49 @@ PASS and the same ``values.csv`` as the eight-core run. The sign-off thus stays 
 in both counts, within 90 minutes on two cores and within 25 minutes on eight, and ``ci_time`` leaves
 ``signoff/pending``. The eight-core count keeps a margin of about a tenth, no more than the spread
 between runs, so a slower run of the same work may count close to 160 CPU-minutes.
+
+37. Output noise with the folded part: a load on the input buffer
+-----------------------------------------------------------------
+
+The arms sample the outputs of gs_hamp and gs_inbuf in every phase, so the amplifiers' wideband noise
+folds into the band. Bench ``noise`` printed that part beside the rows and left it out of them. Taken
+into the total, the 100 Hz figure read 5.33 fA at ff_hot against the row's 5 fA (the CI run of
+8c1f0aa). At ff_hot the folded part was 3.34 fA, of it 2.1 fA from gs_hamp and 2.6 fA from gs_inbuf.
+The buffer's output noise at quarter bias was flat at 32 nV/rtHz up to 30 MHz, because its single stage
+drove only the 0.45 pF of arm C, its bridge and the wire, and that load also set its noise bandwidth.
+
+Each noise row now takes the folded part into its total, and gs_inbuf has 3 pF of MIM on its output.
+The table lists what was tried, each read with ``signoff sim signoff/gs_channel.toml noise --corner
+ff_hot`` on the schematic of gs_inbuf and the extracted gs_hamp and gs_scquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Output load of gs_inbuf
+     - Folded (fA)
+     - 100 Hz total (fA)
+   * - 0.45 pF, as before (CI run of 8c1f0aa)
+     - 3.34
+     - 5.33
+   * - 3 pF MIM, switched in for the low ranges by a select from gs_bias
+     - 2.41
+     - 4.81
+   * - 6 pF MIM, switched in the same way
+     - 2.34
+     - 4.77
+   * - 3 pF MIM, fixed
+     - 2.32
+     - 4.76
+
+6 pF gained only 0.04 fA, because gs_hamp's folded part (2.1 fA) is then the larger one. The switched
+plate floated in the high range and needed a select at VDDA level from gs_bias, a port more on two
+blocks. The fixed plate moved the high range little at tt (``function`` 1.769 to 1.733 %,
+``hr_nonlin`` 0.093 to 0.103 %, ``en_first`` 0.25 to 0.22 %), so it was kept. The 100 Hz row now
+reads 4.34, 4.11 and 4.76 fA at tt, ss_cold and ff_hot.
+
+Every form of the larger load stopped ``channel_lr`` at reltol 3e-4 in a run at tt, with a time step
+too small at VREF in the supply ramp or at the first CLK edge. The fixed plate stopped while gs_bias
+still held the unused select, and ran through without it. An ideal 3 pF capacitor in place of the MIM,
+and the deck at reltol 1e-4, ran through. The point decks of the low ranges already run once more at
+1e-4 when they stop (note 35), and ``channel_lr`` now does the same in its control block.

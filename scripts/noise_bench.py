@@ -266,21 +266,18 @@ def figures(spectra, resistance, temp_c):
     for clock in CLOCKS:
         amp = _worst_state(spectra, clock.bias)
         inbuf = spectra[f"inbuf_{clock.bias}"]
+        # the arms sample the amplifiers' wideband noise in every phase, which folds it into the band
+        folded = width * (folded_density(amp[2], amp[0], _gain(amp), clock.clock_hz, AMP_WEIGHT)
+                          + folded_density(inbuf[2], inbuf[0], _gain(inbuf), clock.clock_hz, INBUF_WEIGHT))
         parts = {"amp": band_power(amp[0], current_density(amp[1], clock.clock_hz, AMP_WEIGHT)),
                  "inbuf": band_power(inbuf[0], current_density(inbuf[1], clock.clock_hz, INBUF_WEIGHT)),
                  "ktc": arm_density(clock.clock_hz, temp_c) * width,
-                 "hold": hold_density(clock.clock_hz, temp_c) * width}
-        total = sum(parts.values())
-        result[f"{clock.name}_{clock.unit}"] = math.sqrt(total) * clock.scale
+                 "hold": hold_density(clock.clock_hz, temp_c) * width,
+                 "folded": folded}
+        result[f"{clock.name}_{clock.unit}"] = math.sqrt(sum(parts.values())) * clock.scale
         for part, power in parts.items():
             result[f"{clock.name}_{part}_{clock.unit}"] = math.sqrt(power) * clock.scale
         result[f"{clock.name}_ktc_density_{clock.unit}_rthz"] = math.sqrt(arm_density(clock.clock_hz, temp_c)) * clock.scale
-
-        # folding from above the clock, an order of magnitude kept out of the total
-        folded = width * (folded_density(amp[2], amp[0], _gain(amp), clock.clock_hz, AMP_WEIGHT)
-                          + folded_density(inbuf[2], inbuf[0], _gain(inbuf), clock.clock_hz, INBUF_WEIGHT))
-        result[f"{clock.name}_folded_{clock.unit}"] = math.sqrt(folded) * clock.scale
-        result[f"{clock.name}_with_folded_{clock.unit}"] = math.sqrt(total + folded) * clock.scale
 
     # kit resistors against 4kT/R
     for name in RESISTOR_CHECK:

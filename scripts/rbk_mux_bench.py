@@ -281,6 +281,14 @@ def _latch_vectors():
             + [f"v(xmux.sel_b{channel})" for channel in range(CHANNELS)])
 
 
+def _latch_run(selects, tran, name):
+    """The multiplexer on the eight channels' outputs and the run that writes its latches' levels."""
+    vectors = " ".join(_latch_vectors())
+    return [_mux("Xmux", [f"rbk{channel}" for channel in range(CHANNELS)], selects, "rbk"),
+            f"Crbk rbk 0 {LOAD}", ".options method=gear reltol=1e-5 klu", f".save {vectors}",
+            f".tran 1n {tran}", ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end", ""]
+
+
 def vddd_off_deck(header, netlist, vdd):
     """VDDA ramps with VDDD and every RSEL at 0 V, every node starting from 0 V (uic). The inputs ramp
     with VDDA."""
@@ -291,13 +299,7 @@ def vddd_off_deck(header, netlist, vdd):
     for channel in range(CHANNELS):
         lines += [f"Vin{channel} src{channel} 0 pwl(0 0 {OFF_RAMP:.9g} {channel_level(channel, vdd):.9g})",
                   f"Xch{channel} src{channel} rbk{channel} vdda vddd rbk_mux_channel"]
-    lines += [_mux("Xmux", [f"rbk{channel}" for channel in range(CHANNELS)], ["0"] * CHANNELS, "rbk"),
-              f"Crbk rbk 0 {LOAD}",
-              ".options method=gear reltol=1e-5 klu",
-              f".save {' '.join(_latch_vectors())}",
-              f".tran 1n {stop:.9g} 0 20n uic", ".control", "run",
-              f"wrdata vddd_off.txt {' '.join(_latch_vectors())}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _latch_run(["0"] * CHANNELS, f"{stop:.9g} 0 20n uic", "vddd_off"))
 
 
 def vddd_drop_deck(header, netlist, vdd, vddd):
@@ -311,13 +313,7 @@ def vddd_drop_deck(header, netlist, vdd, vddd):
         lines += [f"Vin{channel} src{channel} 0 {channel_level(channel, vdd):.9g}",
                   f"Xch{channel} src{channel} rbk{channel} vdda vddd rbk_mux_channel"]
     selects = ["rsel" if channel == DROP_CHANNEL else "0" for channel in range(CHANNELS)]
-    lines += [_mux("Xmux", [f"rbk{channel}" for channel in range(CHANNELS)], selects, "rbk"),
-              f"Crbk rbk 0 {LOAD}",
-              ".options method=gear reltol=1e-5 klu",
-              f".save {' '.join(_latch_vectors())}",
-              f".tran 1n {stop:.9g} 0 20n", ".control", "run",
-              f"wrdata vddd_drop.txt {' '.join(_latch_vectors())}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _latch_run(selects, f"{stop:.9g} 0 20n", "vddd_drop"))
 
 
 # -----------------------------------------------------------------------------------------------------

@@ -119,7 +119,11 @@ def test_figures_from_white_spectra():
     assert values["lr_amp_fa"] == pytest.approx(2e-10 * 1e-7 * band * 1e15, rel=1e-6)
     assert values["lr100_inbuf_fa"] == pytest.approx(2e-11 * 1e-7 * band * 1e15, rel=1e-6)
     assert values["lr_ktc_fa"] == pytest.approx(math.sqrt(16 * KT_300 * 500 * 200e-15 * 9.9) * 1e15, rel=1e-6)
-    parts = ("amp", "inbuf", "ktc", "hold")
+    parts = ("amp", "inbuf", "ktc", "hold", "folded")
+    # input-referred 1e-14 V^2/Hz from 50 Hz to the sweep's end, sampled by both amplifiers at 100 Hz
+    variance = 1e-14 * (FREQUENCY[-1] - 50.0)
+    folded = 9.9 * ((2 * 100 * 200e-15) ** 2 + (100 * 200e-15) ** 2) * 2 * variance / 100
+    assert values["lr100_folded_fa"] == pytest.approx(math.sqrt(folded) * 1e15, rel=1e-6)
     assert values["lr100_fa"] == pytest.approx(math.sqrt(sum(values[f"lr100_{part}_fa"] ** 2 for part in parts)), rel=1e-9)
     assert values["amp_full_1hz_nv"] == pytest.approx(100.0, rel=1e-6)
     assert values["rppd_1hz_over_4ktr"] == pytest.approx(1.0, rel=1e-6)
