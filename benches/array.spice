@@ -6,8 +6,10 @@
 .include cells/gs_channel.spice
 .include cells/gs_array8.spice
 
-* The array and the lone channel each get their own VDDA and VDDD through 1 Ohm of supply wiring, their
-* own VREF of VDDA/2 through 100 Ohm, DAC driver, bias source and controller buffers. Both ramp from zero
+* The array and the lone channel each get their own VDDA, VDDD and VSSA through 1 Ohm of supply wiring,
+* their own VREF of VDDA/2 through 100 Ohm, DAC driver, bias source and controller buffers. References,
+* controller buffers and electrodes return to the ideal ground. The counter electrodes sit 0.1 V above
+* VREF, so that ELEC runs at VREF + 0.3 V with 1 uA, where arm A carries most of the current. Both ramp from zero
 * (uic), because with EN low the quads' top plates have no DC path. The lone channel's CLK passes the two
 * buffers that an array channel's passes, so that both switch at the same instants and share time steps:
 * the current of one channel moves by about 0.1 % with the step control alone (design note 33), and a
@@ -27,7 +29,10 @@ Rdda_arr  pa_arr   vdda_arr 1
 Rddd_arr  pd_arr   vddd_arr 1
 Rdda_one  pa_one   vdda_one 1
 Rddd_one  pd_one   vddd_one 1
-Ece       ce_ref   0 vdda 0 0.5
+Rssa_arr  vssa_arr 0 1
+Rssa_one  vssa_one 0 1
+Ece       ce_ref   ce_offset vdda 0 0.5
+Vce       ce_offset 0 pwl(0 0 0.5u 0.1)
 Evref     vref_src 0 vdda 0 0.5
 Edac      dac_src  dac_offset vdda 0 0.5
 Vdac      dac_offset 0 0.5
@@ -73,7 +78,7 @@ Xen6  en6     en_cmd     vddd_ctl 0 sg13g2_buf_4
 Xen7  en7     en_cmd     vddd_ctl 0 sg13g2_buf_4
 
 * channel 0 on the readback line
-Xarr vdda_arr 0 vddd_arr ibias_arr vref_arr dac_arr clk_arr range_arr
+Xarr vdda_arr vssa_arr vddd_arr ibias_arr vref_arr dac_arr clk_arr range_arr
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7
 + en0 en1 en2 en3 en4 en5 en6 en7
 + rsel_on 0 0 0 0 0 0 0
@@ -112,11 +117,11 @@ Rbias_one vdda_one ibias_one 100meg
 Cbias_one vdda_one ibias_one 1p
 Xclk_one   clk_one    clk_cmd    vddd_ctl 0 sg13g2_buf_4
 * the clock path of a channel of gs_array8: its own buffer from the channel's VDDD after the line buffer
-Xclkb_one  clkb_one   clk_one    vddd_one 0 sg13g2_buf_4
+Xclkb_one  clkb_one   clk_one    vddd_one vssa_one sg13g2_buf_4
 Xrange_one range_one  range_cmd  vddd_ctl 0 sg13g2_buf_4
 Xsmp_one   sample_one sample_cmd vddd_ctl 0 sg13g2_buf_4
 Xen_one    en_one     en_cmd     vddd_ctl 0 sg13g2_buf_4
-Xone vdda_one 0 vddd_one ibias_one vref_one dac_one sample_one en_one clkb_one range_one elec_dut_one guard_one
+Xone vdda_one vssa_one vddd_one ibias_one vref_one dac_one sample_one en_one clkb_one range_one elec_dut_one guard_one
 + rbk_one gs_channel
 Crbk_one rbk_one 0 10p
 Vam_one elec_dut_one elec_one 0
@@ -165,7 +170,7 @@ Cq_ddd_one q_ddd_one 0 1n
 .ic v(xel_one.ce)=0 v(xel_one.dl)=0.2336
 
 .options method=gear reltol=1e-3 vntol=1e-5 klu
-.save v(q_am0) v(q_am1) v(q_am2) v(q_am3) v(q_am4) v(q_am5) v(q_am6) v(q_am7) v(q_am_one)
+.save v(elec_dut0) v(vref_arr) v(q_am0) v(q_am1) v(q_am2) v(q_am3) v(q_am4) v(q_am5) v(q_am6) v(q_am7) v(q_am_one)
 + v(vdda) v(vddd) v(q_dda_arr) v(q_ddd_arr) v(q_dda_one) v(q_ddd_one)
 * a 2 ns step cap reads array_effect -0.0312 % against -0.0306 % at 1 ns, and the gain and power within
 * 0.005 % and 1 uW, under a tenth of each limit, in 11 % less time (design note 36)
@@ -175,6 +180,17 @@ Cq_ddd_one q_ddd_one 0 1n
 * The .ic cards make ngspice take trtol 1 as for XSPICE devices; 7 is the channel benches' step control.
 set xtrtol=7
 run
+
+* A run that stops on a time step too small, which happens in the supply ramp, runs again at a tighter
+* reltol (design note 38).
+foreach tighter 3e-4 1e-4
+  let last = length(time) - 1
+  if time[last] < 4.39u
+    echo "array: run stopped, again at reltol $tighter"
+    option reltol=$tighter
+    run
+  end
+end
 
 * ten periods after three settling periods from EN
 let begin = 3.4e-6
@@ -219,12 +235,18 @@ let q_ddd_one = (q_to_ddd_one - q_from_ddd_one) * 1n
 let power_mw = (vdda_level * q_dda_arr + vddd_level * q_ddd_arr) / (end - begin) * 1e3
 let power_one_mw = (vdda_level * q_dda_one + vddd_level * q_ddd_one) / (end - begin) * 1e3
 
+* ELEC above VREF over the window, channel 0 of the array
+meas tran elec_level avg v(elec_dut0) from=$&begin to=$&end
+meas tran vref_level avg v(vref_arr) from=$&begin to=$&end
+let elec_over_vref_v = elec_level - vref_level
+
 echo "current_one = $&current_one"
 echo "err_one_pct = $&err_one_pct"
 echo "err_pct = $&err_pct"
 echo "effect_pct = $&effect_pct"
 echo "power_mw = $&power_mw"
 echo "power_one_mw = $&power_one_mw"
+echo "elec_over_vref_v = $&elec_over_vref_v"
 rusage time
 .endc
 .end

@@ -19,6 +19,12 @@ Xhamp  ELEC n vo ib_hamp VDDA VSSA gs_hamp
 Xguard ELEC GUARD GUARD ib_guard VDDA VSSA gs_guard
 Xrbk   ELEC RBK RBK ib_rbk VDDA VSSA gs_rbk
 
+* input buffer load
+* The arms sample VIN in every phase, so the buffer's wideband noise folds into the band, and HOLD carries
+* the bounce of VSSA at the clock edges. 3 pF from VIN to VREF narrows the buffer's noise band and holds
+* VIN to VREF above it. A load to VSSA would pass the bounce on to VIN (design notes 37 and 38).
+XCvin  vin VREF cap_cmim w=44.7u l=44.7u                    $ 3 pF, about seven times arm C with its bridge
+
 * wire loads between blocks
 Cw_hold     hold     VSSA 10f
 Cw_vin      vin      VSSA 10f

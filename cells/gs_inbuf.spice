@@ -34,11 +34,6 @@ XM12  OUT   vcn   fbr   VSSA  sg13_hv_nmos w=20u   l=0.5u ng=4    $ matches XM11
 XM13  fbl   mir   VSSA  VSSA  sg13_hv_nmos w=20u   l=1u   ng=4    $ 45 uA sink, Vdsat below 0.2 V
 XM14  fbr   mir   VSSA  VSSA  sg13_hv_nmos w=20u   l=1u   ng=4    $ matches XM13
 
-* output load
-* The arms sample OUT in every phase, so its wideband noise folds into the band. 3 pF on OUT narrows that
-* noise about fivefold, which keeps the 100 Hz range's noise within its 5 fA.
-XCL   OUT   VSSA  cap_cmim w=44.7u l=44.7u                  $ 3 pF, about seven times the arm and bridge load
-
 * wire loads
 Cw_vbp   vbp   VSSA 2f
 Cw_vcp   vcp   VSSA 2f

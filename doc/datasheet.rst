@@ -872,16 +872,19 @@ their schematics. A dash marks a corner at which the row does not run.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis, so the output current noise is an estimate from ``.noise`` plus
-the sampled kT/C noise. Bench ``noise`` (``scripts/noise_bench.py``) runs ``.noise`` on gs_hamp in the
+the sampled kT/C noise and the wideband noise that the sampling folds into the band. Bench ``noise`` (``scripts/noise_bench.py``) runs ``.noise`` on gs_hamp in the
 frozen Howland loop of ``benches/howland_case.spice`` (switches held in P1 and in P2, the louder state
 taken), and on gs_inbuf as the unity follower of the channel with the 1.2 pF hold capacitor at its
-input and arm C with its bridge as load. Each amplifier runs at the bias level of its range, full for
+input and the channel's 3 pF to VREF, arm C and its bridge as load. Each amplifier runs at the bias level of its range, full for
 10 MHz and a quarter for 500 Hz and 100 Hz. The input-referred densities are turned into output current
 with G = f(CLK) * 200 fF. An offset between the inputs of gs_hamp moves the current by 2G times it, and
 an offset of gs_inbuf by G times it. Each of the four arms adds a white current density of 4kT * G,
 one-sided, which reaches ELEC with unity weight. The kT/C that a strobe leaves on the hold capacitor
-enters through gs_inbuf as a new value every 256 us, or every CLK period where that is longer. The
-parts are uncorrelated and add in power over 0.1 to 10 Hz.
+enters through gs_inbuf as a new value every 256 us, or every CLK period where that is longer. The arms
+sample both amplifiers' outputs in every phase, so their noise from half the clock up to 1 GHz, referred
+to the input by the low-frequency gain, folds into the band as a white density of twice its variance
+over the clock. The 3 pF from VIN to VREF narrows the share of gs_inbuf (design note 37). The parts are
+uncorrelated and add in power over 0.1 to 10 Hz.
 
 The table gives the rms noise over 0.1 to 10 Hz with its parts. The figures come from
 ``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38 (the CI runs of 0728f5d
@@ -967,9 +970,6 @@ only a smaller G with a larger DAC step, or a narrower band, would lower it.
 
 The estimate leaves out the following.
 
-- Noise folded into the band by the sampling from above half the clock. The bench prints an order of
-  it (``*_folded_*``) from the output noise of both amplifiers up to 1 GHz: 0.9 pA, 6.7 fA and 3.0 fA
-  at tt. With it the 100 Hz figure would read 4.84 fA at tt and 5.33 fA at ff_hot.
 - Thermal noise of the switches within a phase beyond the sampled kT/C, and charge-injection noise.
 - Noise of the DAC, VREF, the chip's bias reference and the supplies, and the electrode's own noise.
 - The gate-leakage and switch noise integrated on the hold capacitor between strobes.

@@ -1649,8 +1649,8 @@ into the total, the 100 Hz figure read 5.33 fA at ff_hot against the row's 5 fA 
 The buffer's output noise at quarter bias was flat at 32 nV/rtHz up to 30 MHz, because its single stage
 drove only the 0.45 pF of arm C, its bridge and the wire, and that load also set its noise bandwidth.
 
-Each noise row now takes the folded part into its total, and gs_inbuf has 3 pF of MIM on its output.
-The table lists what was tried, each read with ``signoff sim signoff/gs_channel.toml noise --corner
+Each noise row now takes the folded part into its total, and VIN has 3 pF of MIM to VREF in gs_channel,
+which narrows the buffer's noise bandwidth. The table lists what was tried, each read with ``signoff sim signoff/gs_channel.toml noise --corner
 ff_hot`` on the schematic of gs_inbuf and the extracted gs_hamp and gs_scquad.
 
 .. list-table::
@@ -1669,18 +1669,99 @@ ff_hot`` on the schematic of gs_inbuf and the extracted gs_hamp and gs_scquad.
    * - 6 pF MIM, switched in the same way
      - 2.34
      - 4.77
-   * - 3 pF MIM, fixed
+   * - 3 pF MIM, fixed, to VSSA
      - 2.32
      - 4.76
 
 6 pF gained only 0.04 fA, because gs_hamp's folded part (2.1 fA) is then the larger one. The switched
 plate floated in the high range and needed a select at VDDA level from gs_bias, a port more on two
 blocks. The fixed plate moved the high range little at tt (``function`` 1.769 to 1.733 %,
-``hr_nonlin`` 0.093 to 0.103 %, ``en_first`` 0.25 to 0.22 %), so it was kept. The 100 Hz row now
-reads 4.34, 4.11 and 4.76 fA at tt, ss_cold and ff_hot.
+``hr_nonlin`` 0.093 to 0.103 %, ``en_first`` 0.25 to 0.22 %), and the 100 Hz row read 4.34, 4.11 and
+4.76 fA at tt, ss_cold and ff_hot. On the array bench with VSSA wired, however, the plate on VSSA passed
+the bounce of VSSA on to VIN (note 38). The same 3 pF now runs from VIN to VREF, which is the same AC
+ground for the noise, and sits in gs_channel, since gs_inbuf has no VREF pin. The noise figures of the
+final circuit are those of the CI run named in ``README.md``.
 
 Every form of the larger load stopped ``channel_lr`` at reltol 3e-4 in a run at tt, with a time step
 too small at VREF in the supply ramp or at the first CLK edge. The fixed plate stopped while gs_bias
 still held the unused select, and ran through without it. An ideal 3 pF capacitor in place of the MIM,
 and the deck at reltol 1e-4, ran through. The point decks of the low ranges already run once more at
 1e-4 when they stop (note 35), and ``channel_lr`` now does the same in its control block.
+
+38. Array effect with VSSA wiring and ELEC at VREF + 0.3 V
+-----------------------------------------------------------
+
+Bench ``array`` now gives each side's VSSA its own 1 Ohm to the ideal ground, as VDDA and VDDD have. The
+references, the controller's buffers and the electrodes stay on the ideal ground, and the counter
+electrodes sit 0.1 V above VREF, so that ELEC runs at VREF + 0.30 V with 1 uA (``elec_over_vref_v``
+reads 0.3045 V). With VSSA wired, ``array_effect`` read up to +0.73 % at tt, against the limit of 0.1 %
+and -0.031 % on the former bench. The array's channels carried more current than the lone one.
+
+Each run below is the array deck at tt (reltol 1e-3, 2 ns step cap), changed in one item at a time,
+through ``signoff sim signoff/gs_array8.toml array --corner tt`` in a copy of the tree. The load on VIN
+differs between the groups: in the first group it was the low-range plate of note 37, floating in the
+high range, in the second the fixed 3 pF from VIN to VSSA, and in the third the 3 pF from VIN to VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 16
+
+   * - Array deck
+     - Effect (%)
+   * - VIN plate floating: no VDDA decoupling
+     - +0.728
+   * - VIN plate floating: 25 pF of MIM a channel in gs_array8
+     - +0.343
+   * - VIN plate floating: 50 pF a channel in gs_array8
+     - +0.212
+   * - 3 pF from VIN to VSSA: 25 pF a channel in gs_array8
+     - +0.544
+   * - The same, VSSA of the array through 1 mOhm
+     - -0.148
+   * - The same, 10 nF from the array's VSSA to the ideal ground
+     - -0.113
+   * - The same, ELEC at VREF + 0.2 V
+     - +0.576
+   * - The same, 25 pF inside gs_channel, so the lone channel has it too
+     - +0.556
+   * - The same, 50 pF inside gs_channel
+     - +0.382
+   * - The same, 100 pF inside gs_channel
+     - +0.217
+   * - The same, the clock buffers of both sides on the ideal ground
+     - +0.530
+   * - The same, gs_nol of every channel on the ideal ground
+     - -0.188
+   * - The same, gs_hamp of every channel on the ideal ground
+     - +0.554
+   * - The same, gs_guard, gs_rbk and gs_bias on the ideal ground
+     - +0.559
+   * - The same with gs_scquad from its schematic
+     - +0.518
+   * - The same, the arms' bottom plates on VREF in place of VSSA
+     - +0.463
+   * - 3 pF from VIN to VREF: 25 pF a channel in gs_array8
+     - +0.023
+   * - 3 pF from VIN to VREF: 50 pF a channel in gs_array8
+     - -0.023
+   * - 6 pF from VIN to VREF: 25 pF a channel in gs_array8
+     - -0.023
+
+The drivers of gs_nol take most of it: their edge currents return through VSSA, and eight channels
+switch on the same edges. VSSA then bounces at the instants at which the switches open. Neither more
+decoupling nor the arms' bottom plates on VREF removed the effect, so the bounce does not enter mainly
+through the arms' plates. It enters through VIN. The hold capacitor's bottom plate is on VSSA, so HOLD carries every
+bounce of VSSA, and gs_inbuf, which follows HOLD up to tens of MHz, passes it on to VIN, where arm C
+samples it. The plate of note 37 from VIN to VSSA made this stronger. The 3 pF now runs from VIN to
+VREF in gs_channel and holds VIN to VREF above the buffer's bandwidth, where the bounce lies. The effect
+reads +0.023 % with the 25 pF a channel of design note 33, which stays, and is within the limit with
+either decoupling. The lone channel's current moved from 1.0195 to 1.0186 uA.
+
+Three runs of this study stopped on a time step too small in the supply ramp (at 0.15 to 0.38 us, VDDA
+at 1.0 to 2.5 V) with reltol 1e-3, with and without KLU. The deck of one of them ran through the ramp at
+3e-4 and at 1e-4. Two of them (gs_scquad and gs_inbuf on the ideal ground) were not run again and are
+not in the table. The
+bench now runs again at 3e-4, and then at 1e-4, when a run stops, in its control block. KLU stays. The
+runs with it took 1407 to 1620 s of analysis time and those without 1609 to 1671 s, all on a loaded
+machine and with no pair of the same circuit, so the comparison is rough. The CI run of 8c1f0aa took
+1021 s on the former bench.

@@ -324,3 +324,77 @@ that cover it.
        three corners now cost less than one channel run (design notes 35 and 36).
      - Time and CPU time of ``.ci/run`` of 8c1f0aa on a clean clone, 1173 s and 144.6 CPU-minutes on
        eight cores, 3817 s and 126.0 CPU-minutes pinned to two, in ``README.md`` and design note 36
+
+6. Findings of the review of the array's netlists and benches
+--------------------------------------------------------------
+
+The array's netlists, benches and documents were read again after the charge was taken from the
+integrator. The table lists each finding with the fix that was built and the run or test that covers it.
+A run of ``.ci/run`` means the CI runs named in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Bench ``array`` tied VSSA of the array and of the lone channel to the ideal ground, so the edge
+       currents of eight channels and of their clock buffers returned through no wiring, and ELEC sat at
+       VREF + 0.2 V, where arm A carries less than at the top of the compliance.
+     - Serious
+     - Each side's VSSA through its own 1 Ohm, the counter electrodes 0.1 V above VREF. The effect then
+       read +0.54 %: the bounce of VSSA under eight gs_nol reached VIN through the hold capacitor's
+       bottom plate and gs_inbuf. 3 pF from VIN to VREF in gs_channel holds VIN to VREF above the
+       buffer's bandwidth, and the 25 pF a channel stays (design note 38).
+     - Row ``array_effect`` in ``.ci/run`` at tt, ``make array_corners`` at ss_cold and ff_hot
+       (datasheet section 12.4), and the table of design note 38
+   * - A2
+     - The noise rows left out the amplifiers' wideband noise that the arms fold into the band. With it
+       the 100 Hz row read 5.33 fA at ff_hot against 5 fA.
+     - Serious
+     - Every noise row takes the folded part. 3 pF of MIM from VIN to VREF in gs_channel narrows the
+       noise bandwidth of gs_inbuf (design note 37).
+     - Rows ``noise_hr``, ``noise_lr`` and ``noise_lr100`` in ``.ci/run`` at every corner (4.76 fA at
+       ff_hot); test ``test_noise_bench.py`` (folded part of white spectra against its known value)
+   * - A3
+     - gs_rbkmux with VDDA up and VDDD down: neither pull-down of a level shifter conducts, so a latch
+       could settle selected, and the eight gs_rbk outputs were then tied through their gates. All
+       eight NMOS halves conducted after a VDDA ramp at every corner.
+     - Serious
+     - A weak PMOS from VDDA to sel_b with its gate on VDDD and an NMOS from sel to VSSA with its gate
+       on sel_b make the deselected state the only stable one without VDDD.
+     - Rows ``rbk_mux_vddd_off`` (VDDA ramp with VDDD and RSEL at 0 V) and ``rbk_mux_vddd_drop`` (VDDD
+       falls under a selected gate), both 0 gates at every corner and crossing
+   * - A4
+     - gs_ctrl's parameter rules accepted CONVERT before RSEL rises (SLOT 640, LEAD 1, STROBE 1, GAP 3,
+       CONVERT_LEAD 638) and a select window that never opens (GAP 320, CONVERT_LEAD 321).
+     - Moderate
+     - Rules ``GAP_CYCLES <= CONVERT_AT`` and ``2 * GAP_CYCLES < SLOT_CYCLES``, each stopping
+       elaboration with its own message.
+     - Test ``test_ctrl_rules.py``, which elaborates a refused set for every rule, both sets above
+       among them, in Icarus and in Yosys, and the default and bench sets, which must elaborate
+   * - A5
+     - The datasheet (section 12.3) and design note 25 put the n-well on RBK under the line-side PMOS
+       (XMGkQ), whose well is on VDDA. The well on RBK belongs to XMGkU.
+     - Minor
+     - Both texts corrected.
+     - Read against ``cells/gs_rbkmux.spice``
+   * - A6
+     - ``rbk_mux_settle`` compared RBK with the selected buffer's own output, which moves with RBK when
+       the 10 pF line kicks the buffer, so the two cancelled.
+     - Moderate
+     - RBK at CONVERT is compared with the buffer's output at the start of the slot, while both gates
+       are off. The figure stays within 0.0003 mV at every corner, because the buffer recovers within
+       3.2 us.
+     - Row ``rbk_mux_settle``; test ``test_rbk_mux_bench.py`` (a buffer kicked with RBK must not
+       cancel, worst slot in both orders)
+   * - A7
+     - ``make crossings`` held no bench of gs_ibdist or gs_rbkmux.
+     - Moderate
+     - Benches ``ibdist`` and ``rbk_mux`` with the channel's limits in
+       ``signoff/crossings/crossings.toml``. Both blocks meet every row at the four crossings.
+     - ``make crossings``, recorded in ``doc/crossings.rst`` sections 3 and 4
