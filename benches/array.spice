@@ -181,17 +181,6 @@ Cq_ddd_one q_ddd_one 0 1n
 set xtrtol=7
 run
 
-* A run that stops on a time step too small, which happens in the supply ramp, runs again at a tighter
-* reltol (design note 38).
-foreach tighter 3e-4 1e-4
-  let last = length(time) - 1
-  if time[last] < 4.39u
-    echo "array: run stopped, again at reltol $tighter"
-    option reltol=$tighter
-    run
-  end
-end
-
 * ten periods after three settling periods from EN
 let begin = 3.4e-6
 let end = 4.4e-6

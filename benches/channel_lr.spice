@@ -30,22 +30,14 @@ Ven      en_cmd     0 pwl(0 0 2.01m 0 2.01001m {vddd} 8.05m {vddd} 8.05001m 0 8.
 Vclk     clk_cmd    0 pulse(0 {vddd} 0 1n 1n 0.999999m 2m)
 Vrange   range_cmd  0 0
 
-* reltol 3e-4 with vntol 1e-5 reads every figure within 0.05 % or 1 mV of 1e-4 at all three corners
-* in 42 % less time; 1e-3 stops in the supply ramp (design note 36)
-.options method=gear reltol=3e-4 vntol=1e-5
+* reltol 3e-4 stopped in the supply ramp with the 3 pF on VIN, and signoff counts a run whose log holds a
+* stop as failed, so the deck runs at 1e-4 (design note 39)
+.options method=gear reltol=1e-4 vntol=1e-5
 .save v(elec) v(q_am) v(vdda) v(xch.vo) v(xch.hold)
 .tran 2u 14m 0 40u uic
 
 .control
 run
-
-* A run that stops on a time step too small runs once more at reltol 1e-4 (design note 37).
-let last = length(time) - 1
-if time[last] < 13.99m
-  echo "channel_lr: run stopped, again at reltol 1e-4"
-  option reltol=1e-4
-  run
-end
 
 let near_rail = (v(xch.vo) gt v(vdda) - 0.2) + (v(xch.vo) lt 0.2)
 

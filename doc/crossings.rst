@@ -50,11 +50,9 @@ command is ``make crossings``. Its rows hold each block to its budget. The corne
 2. Results
 ----------
 
-The table gives every row at every corner. All rows except those of ``nol_gap`` come from ``make
-crossings`` on commit d6468a8. That run missed ``nol_overlap`` at slow_mos_fast_rc with 1.07 V, which led
-to the interlock change of design note 14. The ``nol_gap`` rows below come from ``signoff sim
-signoff/crossings/crossings.toml nol_gap`` on commit eaeffc6, which carries that change. No other bench
-of the table simulates gs_nol. Every row is met.
+The table gives every row at every corner, from ``make crossings`` on commit fe052f5, which ended in
+SIGNOFF PASS. Every row is met. An earlier run, on commit d6468a8, missed ``nol_overlap`` at
+slow_mos_fast_rc with 1.07 V, which led to the interlock change of design note 14.
 
 .. list-table::
    :header-rows: 1
@@ -71,19 +69,19 @@ of the table simulates gs_nol. Every row is met.
      - at most 1
      - 0.0013
      - 0.031
-     - 0.0003
+     - 0.00031
      - 0.012
      - gs_hold
    * - inbuf_pm (inbuf_ac), deg
      - at least 60
      - 71.3
      - 72.2
-     - 70.4
+     - 70.3
      - 75.0
      - gs_inbuf
    * - hamp_pm (hamp_ac), deg
      - at least 60
-     - 73.8
+     - 73.7
      - 73.2
      - 73.2
      - 74.2
@@ -104,10 +102,10 @@ of the table simulates gs_nol. Every row is met.
      - gs_hamp
    * - quad_epsilon (scquad_arms), %
      - at most 1.25
-     - 0.017
-     - 0
-     - 0.025
-     - 0.004
+     - 0.0007
+     - 0.0013
+     - 0.0016
+     - 0.0007
      - gs_scquad
    * - quad_switch (tgate_ron), kOhm
      - at most 12.5
@@ -118,31 +116,31 @@ of the table simulates gs_nol. Every row is met.
      - gs_scquad
    * - nol_gap_min (nol_gap), ns
      - at least 2
-     - 3.13
-     - 3.36
      - 3.06
-     - 2.68
+     - 3.33
+     - 2.97
+     - 2.63
      - gs_nol
    * - nol_gap_max (nol_gap), ns
      - at most 5
-     - 3.16
+     - 3.15
      - 3.39
-     - 3.09
-     - 2.71
+     - 3.08
+     - 2.70
      - gs_nol
    * - nol_edge (nol_gap), ns
      - at most 1
-     - 0.22
-     - 0.19
-     - 0.22
-     - 0.16
+     - 0.267
+     - 0.220
+     - 0.243
+     - 0.200
      - gs_nol
    * - nol_overlap (nol_gap), V
      - at most 0.3
-     - 0.134
-     - 0.098
-     - 0.155
-     - 0.116
+     - 0.122
+     - 0.081
+     - 0.135
+     - 0.104
      - gs_nol
    * - guard_pm (guard_ac), deg
      - at least 60
@@ -153,16 +151,16 @@ of the table simulates gs_nol. Every row is met.
      - gs_guard
    * - rbk_pm (rbk_ac), deg
      - at least 60
-     - 66.9
+     - 66.8
      - 63.2
      - 64.0
      - 67.5
      - gs_rbk
    * - bias_outputs (bias_dc), %
      - at most 5
-     - 0.88
-     - 0.78
-     - 0.36
+     - 0.881
+     - 0.782
+     - 0.357
      - 1.39
      - gs_bias
 
@@ -180,7 +178,7 @@ it, in %.
      - fast_mos_slow_rc
    * - inbuf_ac
      - 0.012
-     - 0.032
+     - 0.034
      - 0.030
      - 0.022
    * - guard_ac
@@ -205,7 +203,8 @@ The crossings do not cover mismatch or the extracted layout.
 Bench ``ibdist`` holds gs_ibdist to the limits of the channel's rows ibdist, ibdist_supply and
 ibdist_compliance, on the schematic with a gs_bias on every output. The figures below come from ``make
 crossings`` on commit 94387e4, and ``signoff sim signoff/crossings/crossings.toml ibdist`` at each corner
-on the same commit read the same values. Every row is met, so the circuit was left as it is. The mismatch
+on the same commit read the same values, as did ``make crossings`` on commit fe052f5. Every row is met, so
+the circuit was left as it is. The mismatch
 samples of row ibdist_samples belong to the channel's typical corner and are not repeated here.
 
 .. list-table::
@@ -275,7 +274,7 @@ figures.
 gs_rbkmux runs at the crossings in its own bench ``rbk_mux``, with the rows of
 ``signoff/gs_channel.toml`` at the same limits. The figures below come from ``signoff sim
 signoff/crossings/crossings.toml rbk_mux`` at each corner on commit 0b1be08, on the schematic of
-gs_rbkmux, gs_rbk and gs_bias. Every row is met.
+gs_rbkmux, gs_rbk and gs_bias, and ``make crossings`` on commit fe052f5 read the same. Every row is met.
 
 .. list-table::
    :header-rows: 1

@@ -48,6 +48,10 @@ each.
                                                              +--[gs_rbk x1]----> RBK
     IBIAS, RANGE --[gs_bias]--> bias of gs_inbuf, gs_hamp, gs_guard, gs_rbk
 
+The top level holds one device of its own, 3 pF of MIM from VIN to VREF. It narrows the noise band of
+gs_inbuf and holds VIN to VREF at the clock edges, when HOLD carries the bounce of VSSA (design notes 37
+and 38).
+
 3. Pins
 -------
 
@@ -875,7 +879,8 @@ ngspice has no periodic noise analysis, so the output current noise is an estima
 the sampled kT/C noise and the wideband noise that the sampling folds into the band. Bench ``noise`` (``scripts/noise_bench.py``) runs ``.noise`` on gs_hamp in the
 frozen Howland loop of ``benches/howland_case.spice`` (switches held in P1 and in P2, the louder state
 taken), and on gs_inbuf as the unity follower of the channel with the 1.2 pF hold capacitor at its
-input and the channel's 3 pF to VREF, arm C and its bridge as load. Each amplifier runs at the bias level of its range, full for
+input and the channel's 3 pF to VREF, arm C and its bridge as load. Each amplifier runs at the bias
+level of its range, full for
 10 MHz and a quarter for 500 Hz and 100 Hz. The input-referred densities are turned into output current
 with G = f(CLK) * 200 fF. An offset between the inputs of gs_hamp moves the current by 2G times it, and
 an offset of gs_inbuf by G times it. Each of the four arms adds a white current density of 4kT * G,
@@ -1294,7 +1299,8 @@ the line-side PMOS has its gate tied to the line, so the kit's PMOS gate-induced
 pA a gate at 70 C with the gate at VDDA) never reaches RBK. The PMOS that ties that gate to the line
 (XMGkU) has its n-well on RBK, which the layout must draw for each gate. The line-side PMOS (XMGkQ) has its
 n-well on VDDA. The selected gs_rbk drives its gate and the 10 pF line, and RBK settles to within
-0.1 mV of the buffer's own level before the gate closed about 3 us into the slot, long before CONVERT.
+0.1 mV of that buffer's output at the start of the slot, before its gate opened, about 3 us into the
+slot, long before CONVERT.
 
 Without VDDD neither pull-down of a level shifter conducts. A weak PMOS from VDDA to sel_b with its gate
 on VDDD (0.35/20 um) and an NMOS from sel to VSSA with its gate on sel_b then make the deselected state
@@ -1305,14 +1311,12 @@ and ``rbk_mux_vddd_drop``). The selected channel draws 0.55 uA through the weak 
 ~~~~~~~~~~~~~~~~~~~~
 
 The table gives the array's rows with their worst figure at each corner. The figures at tt and every
-figure of the short benches come from the CI run of commit 8c1f0aa named in ``README.md``. The array
-transient at ss_cold and ff_hot comes from ``make array_corners`` on commit c0eec92
-(``doc/records/array.csv``), marked "record". The record was made before the VDDA decoupling of design
-note 33 and with its currents taken by ``meas tran ... integ``, not from the integrator on each ammeter
-(design note 35), and has not been rerun since. It waits for the repair of the array bench. There
-``array_function_tt`` is no limit, since the channel's row ``function`` holds the untrimmed gain of the
-outer corners to 15 %. "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from
-their extracted layout.
+figure of the short benches come from the CI run named in ``README.md``. The array transient at ss_cold
+and ff_hot comes from ``make array_corners`` on commit fe052f5 (``doc/records/array.csv``), marked
+"record", with the bench of section 12.5 and the charge from the integrator on each ammeter. There
+ELEC read 0.304 and 0.306 V above VREF. ``array_function_tt`` is no limit at those corners, since the
+channel's row ``function`` holds the untrimmed gain of the outer corners to 15 %. "Extracted core" means
+that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -1327,20 +1331,20 @@ their extracted layout.
    * - ``array_function_tt``
      - -5 to 5 %
      - 1.815
-     - 10.33 (record)
-     - -8.162 (record)
+     - 11.19 (record)
+     - -7.398 (record)
      - extracted core
    * - ``array_effect``
      - -0.1 to 0.1 %
      - -0.03118
-     - -0.1513 (record)
-     - -0.1667 (record)
+     - -0.00048 (record)
+     - 0.07803 (record)
      - extracted core
    * - ``array_power``
      - <= 26.4 mW
      - 21.29
-     - 17.73 (record)
-     - 25.17 (record)
+     - 17.82 (record)
+     - 25.32 (record)
      - extracted core
    * - ``dac_line_prev``
      - <= 50 uV
@@ -1427,9 +1431,10 @@ their extracted layout.
 Bench ``array`` (``signoff/gs_array8.toml``) runs the eight channels and, in the same deck, one more
 gs_channel alone. All are strobed at once from their DAC lines at VREF + 0.5 V, which loads VREF hardest
 and in one direction, every EN rises at 3.1 us, and the currents are averaged over ten periods from
-3.4 us, three periods after EN. The array effect is the largest difference between an array channel's
-current and the lone channel's, in percent of the 1 uA full scale. The two sides differ in the
-following, and in nothing else.
+3.4 us, three periods after EN. The counter electrodes sit 0.1 V above VREF, so that ELEC runs at
+VREF + 0.30 V with 1 uA, where arm A carries most. The array effect is the largest difference between an
+array channel's current and the lone channel's, in percent of the 1 uA full scale. The two sides differ
+in the following, and in nothing else.
 
 .. list-table::
    :header-rows: 1
@@ -1442,9 +1447,9 @@ following, and in nothing else.
      - VDDA/2 through 100 Ohm with 100 pF, shared by eight arms A
      - The same, its own
    * - Supplies
-     - VDDA and VDDD through 1 Ohm each, shared by eight channels, 25 pF of MIM from VDDA to VSSA a
-       channel inside gs_array8
-     - VDDA and VDDD through 1 Ohm each, no decoupling
+     - VDDA, VDDD and VSSA through 1 Ohm each, shared by eight channels, 25 pF of MIM from VDDA to VSSA
+       a channel inside gs_array8
+     - VDDA, VDDD and VSSA through 1 Ohm each, no decoupling
    * - Bias
      - gs_ibdist from one 5 uA source
      - An ideal 5 uA source
@@ -1455,16 +1460,16 @@ following, and in nothing else.
      - 1 kOhm with 5 pF and eight hold switches
      - 1 kOhm with 5 pF and one hold switch
 
-gs_ibdist needs about 2 us after the supplies to charge the gates of its outputs, and the bench strobes
-only after that (design note 29). Each current is the charge of an integrator on the channel's ammeter
-over the window. The effect reads -0.031 % at tt in that CI run, and -0.033 % at ``reltol=1e-4`` with a
-1 ns step cap in a run of the same deck on the extracted core (design note 35). With the charge still taken
-by ``meas tran ... integ``, the effect read -0.100 % without the decoupling, of which the supply wiring
-took 0.065 % and VREF's 100 Ohm 0.010 %, while gs_ibdist and the DAC line's load took less than 0.002 %
-each (design note 33). The bounce of VDDA at the eight channels' clock edges, not its DC drop, moves the
-currents, so the chip's own decoupling of VDDA at the array adds to the 25 pF a channel. The lone
-channel's CLK passes a buffer of its own as an array channel's does, so that both switch at the same
-instants. Otherwise the step control alone moved the difference, as ``meas`` took it, by up to 0.035 %. A
-current error common to the eight channels is trimmed like that of one channel. The coupling of one
-channel's DAC value into another's HOLD is the subject of bench ``dac_line`` and is not part of the array
-effect.
+The references, the controller's buffers and the electrodes return to the ideal ground. gs_ibdist needs
+about 2 us after the supplies to charge the gates of its outputs, and the bench strobes only after that
+(design note 29). Each current is the charge of an integrator on the channel's ammeter over the window.
+
+The edge currents of eight gs_nol return through the array's VSSA, which therefore bounces at the
+instants at which the switches open. HOLD, whose capacitor has its bottom plate on VSSA, carries that
+bounce, and gs_inbuf would pass it on to VIN, where arm C samples it. The 3 pF from VIN to VREF in
+gs_channel holds VIN to VREF above the buffer's bandwidth. Without it (with the same 3 pF to VSSA) the
+effect read +0.54 % at tt, and with it +0.023 % in the study of design note 38. The figure of the CI
+run is in section 12.4. The lone channel's CLK passes a buffer of its own as an array channel's does, so that both switch at the same
+instants (design note 33). A current error common to the eight channels is trimmed like that of one
+channel. The coupling of one channel's DAC value into another's HOLD is the subject of bench
+``dac_line`` and is not part of the array effect.

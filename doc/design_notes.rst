@@ -1686,7 +1686,8 @@ Every form of the larger load stopped ``channel_lr`` at reltol 3e-4 in a run at 
 too small at VREF in the supply ramp or at the first CLK edge. The fixed plate stopped while gs_bias
 still held the unused select, and ran through without it. An ideal 3 pF capacitor in place of the MIM,
 and the deck at reltol 1e-4, ran through. The point decks of the low ranges already run once more at
-1e-4 when they stop (note 35), and ``channel_lr`` now does the same in its control block.
+1e-4 when they stop (note 35). ``channel_lr`` first got the same retry in its control block, which did
+not serve (note 39).
 
 38. Array effect with VSSA wiring and ELEC at VREF + 0.3 V
 -----------------------------------------------------------
@@ -1755,13 +1756,27 @@ bounce of VSSA, and gs_inbuf, which follows HOLD up to tens of MHz, passes it on
 samples it. The plate of note 37 from VIN to VSSA made this stronger. The 3 pF now runs from VIN to
 VREF in gs_channel and holds VIN to VREF above the buffer's bandwidth, where the bounce lies. The effect
 reads +0.023 % with the 25 pF a channel of design note 33, which stays, and is within the limit with
-either decoupling. The lone channel's current moved from 1.0195 to 1.0186 uA.
+either decoupling. The lone channel's current moved from 1.0195 to 1.0186 uA. ``make array_corners``
+on commit fe052f5 read -0.0005 % at ss_cold and +0.078 % at ff_hot.
 
 Three runs of this study stopped on a time step too small in the supply ramp (at 0.15 to 0.38 us, VDDA
 at 1.0 to 2.5 V) with reltol 1e-3, with and without KLU. The deck of one of them ran through the ramp at
 3e-4 and at 1e-4. Two of them (gs_scquad and gs_inbuf on the ideal ground) were not run again and are
-not in the table. The
-bench now runs again at 3e-4, and then at 1e-4, when a run stops, in its control block. KLU stays. The
-runs with it took 1407 to 1620 s of analysis time and those without 1609 to 1671 s, all on a loaded
-machine and with no pair of the same circuit, so the comparison is rough. The CI run of 8c1f0aa took
-1021 s on the former bench.
+not in the table. The final circuit ran through at 1e-3 in every run made of it (the study at tt, the CI
+runs and ``make array_corners``), and the deck stays at 1e-3 with KLU (note 39). The runs with KLU took
+1407 to 1620 s of analysis time and those without 1609 to 1671 s, all on a loaded machine and with no
+pair of the same circuit, so the comparison is rough. The CI run of 8c1f0aa took 1021 s on the former
+bench.
+
+
+39. A retry inside a deck does not serve the sign-off
+-----------------------------------------------------
+
+``channel_lr`` and the array deck first ran again at a tighter reltol inside their control block when a
+run stopped. In the two-core ``.ci/run`` of commit fe052f5, ``channel_lr`` at tt stopped at 0.68 us
+(time step too small at VREF), ran again at 1e-4 and printed every figure, but signoff counts a run
+whose log holds a stop as one that gave no value, and rows ``en_park_low_lr``, ``en_park_high_lr`` and
+``en_first_lr`` failed. The point decks retry from ``scripts/channel_sim.py`` as a second ngspice run, so
+their logs hold no stop. ``channel_lr`` now runs at reltol 1e-4 from the start, which ran through at
+every corner, and the in-deck retry of the array deck is gone. The array deck at 1e-3 can still stop in
+its supply ramp, which would fail its rows. It ran through in every run of the final circuit.

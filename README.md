@@ -16,7 +16,7 @@ array bench simulates their extracted layout. The high range clocks the quad at 
 CLK, RANGE, SAMPLE and EN for the eight channels from a 20 MHz master clock, and the slot outputs SLOT,
 RSEL and CONVERT for the array's DAC, multiplexer and ADC. The real-number model `model/gs_channel.sv`
 stands for the channel in the chip's simulations. The output current noise is estimated from `.noise`
-with the sampled kT/C of the arms, and the high range keeps its trimmed accuracy down to a 10 pF double
+with the sampled kT/C of the arms and the wideband noise that the arms fold into the band, and the high range keeps its trimmed accuracy down to a 10 pF double
 layer at the electrode. The datasheet is `doc/datasheet.rst`, with the array in its section 12.
 
 ```
@@ -157,21 +157,22 @@ switched circuit comes from an integrator on the bench's ammeter, a current-cont
 capacitor on a node of its own, read at the two ends of each window, so that a figure follows the charge
 that the solver moved and not its time points (test `tests/test_charge.py`). The point decks of all three
 ranges run at `reltol=1e-3` with `vntol=1e-5`, and a deck that stops on a time step too small runs once
-more at `reltol=1e-4`. `channel` runs at `6e-4`, `channel_lr` and `dac_line` at `3e-4`. A high-range
+more at `reltol=1e-4`. `channel` runs at `6e-4`, `dac_line` at `3e-4` and `channel_lr` at `1e-4`. A high-range
 point settles for three periods after EN and measures two, or settles for ten after a step of the
 electrode's far end, and the high-range decks and the array cap the step at 2 ns, as does `power`. Each
 of these settings moved its row's figure by less than a tenth of the row's limit against the tightest
-setting tried. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms, since
-ngspice has no periodic noise analysis (datasheet section 6.1).
+setting tried. The noise rows are an estimate from `.noise` with the sampled kT/C of the arms and the
+folded wideband noise of both amplifiers, since ngspice has no periodic noise analysis (datasheet section
+6.1).
 
 `signoff/pending` holds no unmet row. It lists the parts not yet built: the layouts of gs_hold, gs_inbuf,
-gs_guard, gs_rbk, gs_bias, gs_ibdist and gs_rbkmux and the top levels of the channel and the array, and
-the array's corner record, which waits for the repair of the array bench. Row `ci_time` left it with the
-two runs above: the sign-off stays within 160 CPU-minutes, within 90 minutes on two cores and within 25
-minutes on eight (design note 36). The CPU count varies by about a tenth between runs of the same work,
-as large as the eight-core run's margin. Row `array_effect` is met at -0.031 % after a fourth attempt,
-which put 25 pF of MIM decoupling on VDDA for each channel of gs_array8 and gave the bench's lone channel
-the clock path of an array channel (design note 33).
+gs_guard, gs_rbk, gs_bias, gs_ibdist and gs_rbkmux and the top levels of the channel and the array. Bench
+`array` gives each side's VSSA its own 1 Ohm, as VDDA and VDDD have, and runs ELEC at VREF + 0.3 V. There
+the bounce of VSSA under eight gs_nol reached VIN through the hold capacitor and gs_inbuf, and
+`array_effect` read +0.54 %. 3 pF from VIN to VREF in gs_channel holds VIN to VREF at the clock edges and
+also narrows the noise band of gs_inbuf, which the noise rows need now that they count the wideband noise
+folded into the band (design notes 37 and 38). `make array_corners` on commit fe052f5 read -0.0005 % at
+ss_cold and +0.078 % at ff_hot.
 
 ## Use
 
