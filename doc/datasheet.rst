@@ -455,9 +455,9 @@ besides fillers (126 flip-flops) in 14,385 um2 of a 190 um square die. The figur
 
 The table gives every row of the specification's limits file and of the project's own, with its limit
 and its worst figure at each corner, over the temperatures and mismatch samples that the row runs there.
-It is written by ``scripts/results_table.py`` from the CI run of commit 8c1f0aa named in ``README.md``
-(``.ci/run`` on a clean clone on eight cores, every configuration at SIGNOFF PASS). The array
-transient's rows (``signoff/gs_array8.toml``) come last. "Extracted core" means
+It is written by ``scripts/results_table.py`` from the eight-core ``.ci/run`` of commit 3c73798 named in
+``README.md``, every configuration at SIGNOFF PASS. The array transient's rows (``signoff/gs_array8.toml``)
+come last. "Extracted core" means
 that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout and the other blocks from
 their schematics. A dash marks a corner at which the row does not run.
 
@@ -482,29 +482,29 @@ their schematics. A dash marks a corner at which the row does not run.
      - ``lr_trim.error_pct``
      - <= 10 %
      - 0
-     - 0.05304
-     - 0.005192
+     - 0.009441
+     - 0.02094
      - extracted core
    * - hr_rout
      - ``hr_rout.rout_mohm``
      - >= 20 MOhm
-     - 142.7
+     - 156.1
      - -
      - -
      - extracted core
    * - hr_nonlin
      - ``hr_linearity.nonlin_pct``
      - <= 0.5 %
-     - 0.0929
-     - 0.1498
-     - 0.03115
+     - 0.1035
+     - 0.1539
+     - 0.04705
      - extracted core
    * - hr_error
      - ``hr_trim.error_pct``
      - <= 2 %
-     - 0.01473
-     - 0.02697
-     - 0.02456
+     - 0.002947
+     - 0.01979
+     - 0.01353
      - extracted core
    * - hold_droop
      - ``hold.droop_mv``
@@ -530,23 +530,23 @@ their schematics. A dash marks a corner at which the row does not run.
    * - function_tt
      - ``channel.gain_err_pct``
      - -5 to 5 %
-     - 1.769
+     - 1.723
      - -
      - -
      - extracted core
    * - function
      - ``channel.gain_err_pct``
      - -15 to 15 %
-     - 1.769
-     - 11.09
-     - -7.589
+     - 1.723
+     - 11.02
+     - -7.629
      - extracted core
    * - model_agreement
      - ``model.gain_err_pct``
      - <= 3 %
-     - 0.09444
-     - 0.1347
-     - 0.05901
+     - 0.1402
+     - 0.1947
+     - 0.09898
      - model against extracted core
    * - loop_pole_hi
      - ``loop_dt.pole_hi``
@@ -657,8 +657,8 @@ their schematics. A dash marks a corner at which the row does not run.
      - ``rbk_mux.settle_mv``
      - <= 0.1 mV
      - 5e-06
-     - 1.6e-06
-     - 0.0003085
+     - 1.443e-06
+     - 0.0003063
      - schematic
    * - rbk_mux_error
      - ``rbk_mux.error_mv``
@@ -684,23 +684,37 @@ their schematics. A dash marks a corner at which the row does not run.
    * - rbk_mux_break
      - ``rbk_mux.gap_ns``
      - >= 0 ns
-     - 197.2
-     - 197.3
-     - 197.3
+     - 197.1
+     - 196.8
+     - 197
      - schematic
    * - rbk_mux_leak
      - ``rbk_mux.leak_pa``
      - <= 1 pA
      - 0.09865
-     - 0.0594
+     - 0.05937
      - 0.3851
      - schematic
    * - rbk_mux_power
      - ``rbk_mux.power_uw``
      - <= 20 uW
-     - 0.01169
-     - 0.009971
-     - 0.01499
+     - 1.84
+     - 1.24
+     - 2.441
+     - schematic
+   * - rbk_mux_vddd_off
+     - ``rbk_mux.vddd_off_on``
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - rbk_mux_vddd_drop
+     - ``rbk_mux.vddd_drop_on``
+     - <= 0
+     - 0
+     - 0
+     - 0
      - schematic
    * - ibdist
      - ``ibdist.err_pct``
@@ -761,9 +775,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first
      - ``channel.first_err_pct``
      - <= 5 %
-     - 0.2524
-     - 0.2595
-     - 0.223
+     - 0.2126
+     - 0.2022
+     - 0.1904
      - extracted core
    * - en_park_low_lr
      - ``channel_lr.vo_pre_min_v``
@@ -782,9 +796,9 @@ their schematics. A dash marks a corner at which the row does not run.
    * - en_first_lr
      - ``channel_lr.first_err_pct``
      - <= 20 %
-     - 2.614
-     - 12.26
-     - 8.332
+     - 2.692
+     - 12.34
+     - 8.503
      - extracted core
    * - step_inbuf
      - ``inbuf_ac.overshoot_pct``
@@ -838,35 +852,35 @@ their schematics. A dash marks a corner at which the row does not run.
    * - noise_lr
      - ``noise.lr_fa``
      - <= 100 fA
-     - 9.634
-     - 9.217
-     - 11.22
+     - 10.69
+     - 10.16
+     - 12.35
      - extracted core
    * - noise_lr100
      - ``noise.lr100_fa``
      - <= 5 fA
-     - 3.799
-     - 3.627
-     - 4.159
+     - 4.335
+     - 4.109
+     - 4.765
      - extracted core
    * - array_function_tt
      - ``array.err_pct``
      - -5 to 5 %
-     - 1.815
+     - 1.878
      - -
      - -
      - extracted core
    * - array_effect
      - ``array.effect_pct``
      - -0.1 to 0.1 %
-     - -0.03118
+     - 0.02257
      - -
      - -
      - extracted core
    * - array_power
      - ``array.power_mw``
      - <= 26.4 mW
-     - 21.29
+     - 21.39
      - -
      - -
      - extracted core
@@ -891,10 +905,9 @@ to the input by the low-frequency gain, folds into the band as a white density o
 over the clock. The 3 pF from VIN to VREF narrows the share of gs_inbuf (design note 37). The parts are
 uncorrelated and add in power over 0.1 to 10 Hz.
 
-The table gives the rms noise over 0.1 to 10 Hz with its parts. The figures come from
-``signoff sim signoff/gs_channel.toml noise --corner CORNER`` at commit 9cb2a38 (the CI runs of 0728f5d
-and c0eec92 read the same), with gs_hamp and
-gs_scquad from their extracted layout and gs_inbuf and gs_bias from their schematics.
+The table gives the rms noise over 0.1 to 10 Hz with its parts. The figures come from bench ``noise``
+in the eight-core CI run of commit 3c73798 named in ``README.md``, with gs_hamp and gs_scquad from their
+extracted layout and gs_inbuf and gs_bias from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -910,31 +923,31 @@ gs_scquad from their extracted layout and gs_inbuf and gs_bias from their schema
      - 103.1
      - 99.9
      - 141.6
-   * - of it gs_hamp, gs_inbuf, arms, hold
+   * - of it gs_hamp, gs_inbuf, arms, hold, folded
      -
-     - 94.6, 40.1, 1.15, 8.37
-     - 91.9, 38.3, 1.09, 7.98
-     - 134.5, 43.3, 1.23, 8.95
+     - 94.6, 40.1, 1.15, 8.37, 0.592
+     - 91.9, 38.3, 1.09, 7.98, 0.538
+     - 134, 43.3, 1.23, 8.95, 0.661
    * - ``noise.lr_fa``, 500 Hz (fA rms)
      - <= 100
-     - 9.63
-     - 9.22
-     - 11.22
-   * - of it gs_hamp, gs_inbuf, arms, hold
+     - 10.69
+     - 10.16
+     - 12.35
+   * - of it gs_hamp, gs_inbuf, arms, hold, folded
      -
-     - 4.53, 2.31, 8.10, 1.17
-     - 4.38, 2.18, 7.73, 1.12
-     - 6.57, 2.50, 8.66, 1.25
+     - 4.53, 2.31, 8.1, 1.17, 4.63
+     - 4.38, 2.18, 7.73, 1.12, 4.28
+     - 6.57, 2.5, 8.66, 1.25, 5.15
    * - ``noise.lr100_fa``, 100 Hz (fA rms)
      - <= 5
-     - 3.80
-     - 3.63
-     - 4.16
-   * - of it gs_hamp, gs_inbuf, arms, hold
+     - 4.34
+     - 4.11
+     - 4.76
+   * - of it gs_hamp, gs_inbuf, arms, hold, folded
      -
-     - 0.91, 0.46, 3.62, 0.52
-     - 0.88, 0.44, 3.46, 0.50
-     - 1.31, 0.50, 3.87, 0.56
+     - 0.905, 0.462, 3.62, 0.523, 2.09
+     - 0.876, 0.437, 3.46, 0.499, 1.93
+     - 1.31, 0.501, 3.87, 0.559, 2.32
 
 The input-referred densities that went in are given below. Both amplifiers are dominated by flicker
 noise in the band.
@@ -991,6 +1004,9 @@ corner.
 The curves below are drawn by ``scripts/plot_curves.py`` from the records in ``doc/records/``, which
 ``make sweeps`` writes (``scripts/sweeps.py`` through ``signoff sim signoff/sweeps/sweeps.toml``, and
 ``scripts/model_sweep.py`` on the model). Each record file names the run that made it in its first line.
+The records and the electrode record were taken before the 3 pF from VIN to VREF was added (design note
+38) and have not been rerun since. On the channel bench at tt that load moved the high-range current by
+about 0.05 %.
 
 .. list-table::
    :header-rows: 1
@@ -1160,7 +1176,7 @@ scripts in ``layout/`` from the PDK's PCells, and every bench of ``signoff/gs_ch
 ``signoff/gs_array8.toml`` simulates their extraction (capacitance only). The other blocks are still simulated from their schematics. Each
 drawn block passes KLayout's DRC and netgen's LVS in its own configuration, which also holds one row on
 the block alone. The table gives the blocks and the figures of ``signoff run`` on each configuration in
-the CI run of 8c1f0aa named in ``README.md``.
+the eight-core CI run of 3c73798 named in ``README.md``.
 
 .. list-table::
    :header-rows: 1
@@ -1330,19 +1346,19 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - Source
    * - ``array_function_tt``
      - -5 to 5 %
-     - 1.815
+     - 1.878
      - 11.19 (record)
      - -7.398 (record)
      - extracted core
    * - ``array_effect``
      - -0.1 to 0.1 %
-     - -0.03118
+     - 0.02257
      - -0.00048 (record)
      - 0.07803 (record)
      - extracted core
    * - ``array_power``
      - <= 26.4 mW
-     - 21.29
+     - 21.39
      - 17.82 (record)
      - 25.32 (record)
      - extracted core
@@ -1361,8 +1377,8 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
    * - ``rbk_mux_settle``
      - <= 0.1 mV
      - 5e-06
-     - 1.6e-06
-     - 0.0003085
+     - 1.443e-06
+     - 0.0003063
      - schematic
    * - ``rbk_mux_error``
      - <= 1 mV
@@ -1384,21 +1400,33 @@ that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout.
      - schematic
    * - ``rbk_mux_break``
      - >= 0 ns
-     - 197.2
-     - 197.3
-     - 197.3
+     - 197.1
+     - 196.8
+     - 197
      - schematic
    * - ``rbk_mux_leak``
      - <= 1 pA
      - 0.09865
-     - 0.0594
+     - 0.05937
      - 0.3851
      - schematic
    * - ``rbk_mux_power``
      - <= 20 uW
-     - 0.01169
-     - 0.009971
-     - 0.01499
+     - 1.84
+     - 1.24
+     - 2.441
+     - schematic
+   * - ``rbk_mux_vddd_off``
+     - <= 0 gates
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - ``rbk_mux_vddd_drop``
+     - <= 0 gates
+     - 0
+     - 0
+     - 0
      - schematic
    * - ``ibdist``
      - <= 2.5 %

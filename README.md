@@ -50,15 +50,21 @@ The table lists every locked row of `signoff/gs_channel.limits.toml` and the pro
 the array transient (`signoff/gs_array8.toml`) last, with the worst figure at each corner (tt: 3.3 V,
 27 C; ss_cold: ss, 3.0 V, 0 C; ff_hot: ff, 3.6 V, 70 C), over the temperatures and mismatch samples that a
 row runs at that corner. The table is written by `scripts/results_table.py` from the `values.csv` files of
-`.ci/run` on a clean clone of commit 8c1f0aa (HOME empty, `../shared` beside it) alone on the eight cores
-of the machine, which exited 0 in 1173 s (19.5 minutes). In it `signoff run` ended with
+`.ci/run` on a clean clone of commit 3c73798 (HOME empty, `../shared` beside it) alone on the eight cores
+of the machine, which exited 0 in 1977 s (32.9 minutes). In it `signoff run` ended with
 `SIGNOFF PASS gs_channel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, all
 four of its planted faults caught, SIGNOFF PASS gs_array8, SIGNOFF PASS gs_hamp, SIGNOFF PASS gs_nol and
-SIGNOFF PASS gs_scquad. `/usr/bin/time` around it counted 144.6 CPU-minutes of user and system time.
-The same `.ci/run` of 8c1f0aa on a clean clone with HOME empty, pinned to two cores with `taskset -c 0,1`
-around the whole run, exited 0 in 3817 s (63.6 minutes) and used 126.0 CPU-minutes, with every
-configuration at SIGNOFF PASS and every figure equal to the eight-core run's. Only SIGNOFF PASS is a
-sign-off.
+SIGNOFF PASS gs_scquad. `/usr/bin/time` around it counted 150.9 CPU-minutes of user and system time.
+Only SIGNOFF PASS is a sign-off.
+
+No two-core run of 3c73798 was made. The last two-core `.ci/run`, of the commit before it (fe052f5), on a
+clean clone with HOME empty and pinned to two cores with `taskset -c 0,1` around the whole run, took
+4569 s (76.2 minutes) and 150.6 CPU-minutes, while other runs used the remaining six cores. It exited 2:
+`SIGNOFF FAIL gs_channel` on rows `en_park_low_lr`, `en_park_high_lr` and `en_first_lr` alone, because
+`channel_lr` at tt stopped once in its supply ramp and ran again inside the deck, and signoff counts a
+run whose log holds a stop as one that gave no value (design note 39). Every other row passed there, and
+gs_array8, gs_hamp, gs_nol and gs_scquad gave SIGNOFF PASS. 3c73798 runs `channel_lr` at reltol 1e-4 from
+the start, about 1.5 CPU-minutes more, drops the in-deck retries, and changes docs and records.
 
 "Extracted core" means that gs_hamp, gs_scquad and gs_nol were simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. A dash marks a corner at which the row does not
@@ -67,16 +73,16 @@ run.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | fa500 | `lr100_trim.error_pct` | <= 10 % | 0 | - | - | extracted core |
-| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.05304 | 0.005192 | extracted core |
-| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 142.7 | - | - | extracted core |
-| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.0929 | 0.1498 | 0.03115 | extracted core |
-| hr_error | `hr_trim.error_pct` | <= 2 % | 0.01473 | 0.02697 | 0.02456 | extracted core |
+| lr_error | `lr_trim.error_pct` | <= 10 % | 0 | 0.009441 | 0.02094 | extracted core |
+| hr_rout | `hr_rout.rout_mohm` | >= 20 MOhm | 156.1 | - | - | extracted core |
+| hr_nonlin | `hr_linearity.nonlin_pct` | <= 0.5 % | 0.1035 | 0.1539 | 0.04705 | extracted core |
+| hr_error | `hr_trim.error_pct` | <= 2 % | 0.002947 | 0.01979 | 0.01353 | extracted core |
 | hold_droop | `hold.droop_mv` | <= 1 mV | 0.004953 | 0.002684 | 0.07442 | schematic |
 | readback_error | `rbk_trim.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
 | power | `power.power_mw` | <= 3.3 mW | 2.658 | - | - | extracted core |
-| function_tt | `channel.gain_err_pct` | -5 to 5 % | 1.769 | - | - | extracted core |
-| function | `channel.gain_err_pct` | -15 to 15 % | 1.769 | 11.09 | -7.589 | extracted core |
-| model_agreement | `model.gain_err_pct` | <= 3 % | 0.09444 | 0.1347 | 0.05901 | model against extracted core |
+| function_tt | `channel.gain_err_pct` | -5 to 5 % | 1.723 | - | - | extracted core |
+| function | `channel.gain_err_pct` | -15 to 15 % | 1.723 | 11.02 | -7.629 | extracted core |
+| model_agreement | `model.gain_err_pct` | <= 3 % | 0.1402 | 0.1947 | 0.09898 | model against extracted core |
 | loop_pole_hi | `loop_dt.pole_hi` | <= 0.5 | 0.003256 | 0.001361 | 0.008652 | extracted core |
 | loop_pole_lo | `loop_dt.pole_lo` | <= 0.5 | 0.003253 | 0.00137 | 0.008661 | extracted core |
 | loop_settle_hi | `loop_dt.settle_hi` | <= 10 periods | 3 | 3 | 3 | extracted core |
@@ -92,13 +98,15 @@ run.
 | ctrl_route | `ctrl_flow.route_violations` | <= 0 | 0 | - | - | routed controller |
 | dac_line_prev | `dac_line.prev_uv` | <= 50 uV | 2 | 3 | 3 | schematic |
 | dac_line_strobe | `dac_line.strobe_uv` | <= 20 uV | 0 | 1 | 1 | schematic |
-| rbk_mux_settle | `rbk_mux.settle_mv` | <= 0.1 mV | 5e-06 | 1.6e-06 | 0.0003085 | schematic |
+| rbk_mux_settle | `rbk_mux.settle_mv` | <= 0.1 mV | 5e-06 | 1.443e-06 | 0.0003063 | schematic |
 | rbk_mux_error | `rbk_mux.error_mv` | <= 1 mV | 0.04235 | 0.03032 | 0.1084 | schematic |
 | rbk_mux_pm | `rbk_mux.pm_deg` | >= 60 deg | 71.34 | 72.58 | 67.09 | schematic |
 | rbk_mux_step | `rbk_mux.overshoot_pct` | <= 10 % | 2.079 | 1.706 | 3.453 | schematic |
-| rbk_mux_break | `rbk_mux.gap_ns` | >= 0 ns | 197.2 | 197.3 | 197.3 | schematic |
-| rbk_mux_leak | `rbk_mux.leak_pa` | <= 1 pA | 0.09865 | 0.0594 | 0.3851 | schematic |
-| rbk_mux_power | `rbk_mux.power_uw` | <= 20 uW | 0.01169 | 0.009971 | 0.01499 | schematic |
+| rbk_mux_break | `rbk_mux.gap_ns` | >= 0 ns | 197.1 | 196.8 | 197 | schematic |
+| rbk_mux_leak | `rbk_mux.leak_pa` | <= 1 pA | 0.09865 | 0.05937 | 0.3851 | schematic |
+| rbk_mux_power | `rbk_mux.power_uw` | <= 20 uW | 1.84 | 1.24 | 2.441 | schematic |
+| rbk_mux_vddd_off | `rbk_mux.vddd_off_on` | <= 0 | 0 | 0 | 0 | schematic |
+| rbk_mux_vddd_drop | `rbk_mux.vddd_drop_on` | <= 0 | 0 | 0 | 0 | schematic |
 | ibdist | `ibdist.err_pct` | <= 2.5 % | 0.007761 | 0.0008516 | 0.06017 | schematic |
 | ibdist_samples | `ibdist.err_pct` | <= 2.5 % | 1.281 | - | - | schematic |
 | ibdist_supply | `ibdist.idd_ua` | <= 50 uA | 47.5 | 47.5 | 47.53 | schematic |
@@ -107,10 +115,10 @@ run.
 | en_park_high | `channel.vo_pre_max_v` | <= 2.6 V | 1.664 | 1.516 | 1.812 | extracted core |
 | en_rail | `channel.rail_ns` | <= 10 ns | 0 | 0 | 0 | extracted core |
 | en_after_strobe | `channel.en_before_strobe` | <= 0 | 0 | 0 | 0 | extracted core |
-| en_first | `channel.first_err_pct` | <= 5 % | 0.2524 | 0.2595 | 0.223 | extracted core |
+| en_first | `channel.first_err_pct` | <= 5 % | 0.2126 | 0.2022 | 0.1904 | extracted core |
 | en_park_low_lr | `channel_lr.vo_pre_min_v` | >= 0.4 V | 1.648 | 1.498 | 1.798 | extracted core |
 | en_park_high_lr | `channel_lr.vo_pre_max_v` | <= 2.6 V | 1.738 | 1.552 | 1.869 | extracted core |
-| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 2.614 | 12.26 | 8.332 | extracted core |
+| en_first_lr | `channel_lr.first_err_pct` | <= 20 % | 2.692 | 12.34 | 8.503 | extracted core |
 | step_inbuf | `inbuf_ac.overshoot_pct` | <= 10 % | 0.03203 | 0.01201 | 0.07605 | schematic |
 | step_hamp | `hamp_step.overshoot_pct` | <= 10 % | 2.359 | 2.091 | 2.678 | extracted core |
 | step_guard | `guard_ac.overshoot_pct` | <= 10 % | 0 | 0 | 0 | schematic |
@@ -118,11 +126,11 @@ run.
 | n_idle | `n_leak.idle_s` | >= 0.2 s | 8.017 | 10.36 | 0.5327 | extracted core |
 | bias_outputs | `bias_dc.dev_pct` | <= 5 % | 0.8805 | 0.8813 | 2.081 | schematic |
 | noise_hr | `noise.hr_pa` | <= 1000 pA | 103.1 | 99.89 | 141.6 | extracted core |
-| noise_lr | `noise.lr_fa` | <= 100 fA | 9.634 | 9.217 | 11.22 | extracted core |
-| noise_lr100 | `noise.lr100_fa` | <= 5 fA | 3.799 | 3.627 | 4.159 | extracted core |
-| array_function_tt | `array.err_pct` | -5 to 5 % | 1.815 | - | - | extracted core |
-| array_effect | `array.effect_pct` | -0.1 to 0.1 % | -0.03118 | - | - | extracted core |
-| array_power | `array.power_mw` | <= 26.4 mW | 21.29 | - | - | extracted core |
+| noise_lr | `noise.lr_fa` | <= 100 fA | 10.69 | 10.16 | 12.35 | extracted core |
+| noise_lr100 | `noise.lr100_fa` | <= 5 fA | 4.335 | 4.109 | 4.765 | extracted core |
+| array_function_tt | `array.err_pct` | -5 to 5 % | 1.878 | - | - | extracted core |
+| array_effect | `array.effect_pct` | -0.1 to 0.1 % | 0.02257 | - | - | extracted core |
+| array_power | `array.power_mw` | <= 26.4 mW | 21.39 | - | - | extracted core |
 
 
 The drawn blocks' own configurations gave the figures below in the same run, on the extracted layout.
@@ -165,7 +173,9 @@ setting tried. The noise rows are an estimate from `.noise` with the sampled kT/
 folded wideband noise of both amplifiers, since ngspice has no periodic noise analysis (datasheet section
 6.1).
 
-`signoff/pending` holds no unmet row. It lists the parts not yet built: the layouts of gs_hold, gs_inbuf,
+`signoff/pending` holds one unmet row, `ci_time`: the eight-core run took 32.9 minutes against 25, with
+the array transient (1927 s of analysis) as its critical path, and no two-core run of the last commit
+was made. It also lists the parts not yet built: the layouts of gs_hold, gs_inbuf,
 gs_guard, gs_rbk, gs_bias, gs_ibdist and gs_rbkmux and the top levels of the channel and the array. Bench
 `array` gives each side's VSSA its own 1 Ohm, as VDDA and VDDD have, and runs ELEC at VREF + 0.3 V. There
 the bounce of VSSA under eight gs_nol reached VIN through the hold capacitor and gs_inbuf, and
