@@ -1780,3 +1780,31 @@ whose log holds a stop as one that gave no value, and rows ``en_park_low_lr``, `
 their logs hold no stop. ``channel_lr`` now runs at reltol 1e-4 from the start, which ran through at
 every corner, and the in-deck retry of the array deck is gone. The array deck at 1e-3 can still stop in
 its supply ramp, which would fail its rows. It ran through in every run of the final circuit.
+
+40. Readback multiplexer: latch state without VDDD
+--------------------------------------------------
+
+Without VDDD neither pull-down of a gate's level shifter (XMSkA, XMSkB) conducts. During a VDDA ramp
+sel_b rose through XMSkC, which turned XMSkD off and left sel floating where the ramp put it (1.52 to
+1.58 V at tt, 1.32 to 1.39 V at ss_cold, 1.72 to 1.78 V at ff_hot). All eight NMOS halves then conducted
+(``rbk_mux.vddd_off_on`` 8 at every corner), and a gate that was selected when VDDD fell stayed on
+(``vddd_drop_on`` 1), figures of the ``rbk_mux`` bench of commit 0b1be08 run on the cell of 42b7bbf. A
+weak pull-down on sel alone would not serve, because XMSkD overrides it in the selected state. XMSkE
+(PMOS 0.35/20 um, VDDA to sel_b, gate on VDDD) and XMSkF (NMOS 0.35/0.45 um, sel to VSSA, gate on sel_b)
+make the deselected state the only stable one without VDDD. Both rows read 0 gates at every corner and
+crossing. The selected channel draws 0.55 uA through XMSkE, which raises ``rbk_mux_power`` from 0.01 to
+1.84 uW at tt.
+
+41. Controller parameter rules and the settle comparison
+--------------------------------------------------------
+
+gs_ctrl accepted CONVERT before RSEL rises (SLOT_CYCLES 640, LEAD_CYCLES 1, STROBE_CYCLES 1, GAP_CYCLES
+3, CONVERT_LEAD_CYCLES 638) and a select window that never opens (GAP_CYCLES 320, CONVERT_LEAD_CYCLES
+321). Two elaboration rules now refuse both, ``GAP_CYCLES <= CONVERT_AT`` and ``2 * GAP_CYCLES <
+SLOT_CYCLES``, and ``tests/test_ctrl_rules.py`` elaborates a refused set for every rule in Icarus and
+Yosys. The second rule cannot fail alone, since the others imply it.
+
+``rbk_mux_settle`` compared RBK with the selected buffer's own output, which the 10 pF line kicks along
+with RBK, so the two cancelled. It now compares RBK at CONVERT with that output at the start of the
+slot, before the gate opens. The figure stayed at or below 0.0003 mV, because the buffer recovers within
+3.2 us, and ``tests/test_rbk_mux_bench.py`` holds a kicked buffer for which the old comparison read 0.
